@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard sch/vq_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists clean test
+.PHONY: all netlists clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -15,9 +15,6 @@ build/%.spice: sch/%.sch $(wildcard sch/*.sym)
 		-o $(CURDIR)/build -N $*.spice $*.sch
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
-
-test:
-	python3 -m pytest -q tests
 
 clean:
 	rm -rf build
