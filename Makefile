@@ -8,12 +8,11 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem comments the top level's .subckt out, so it is restored here.
-build/%.spice: sch/%.sch $(wildcard sch/*.sym)
+build/%.spice: sch/%.sch $(wildcard sch/*.sym) $(wildcard sch/*.sch)
 	@mkdir -p build $(HOME)/.xschem
-	cd sch && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	cd sch && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build -N $*.spice $*.sch
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 clean:
