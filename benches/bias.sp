@@ -11,7 +11,7 @@ vrefn refn_src 0 0.3
 rrefp refp_src vrefp 5
 rrefn refn_src vrefn 5
 
-xdut vrefp vrefn vbn vbpa vbp vbt vcmx vdd vss vq_bias
+xdut vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
 
 * test units: drains held by 0 V sources so each unit current can be read
 vnfix nfix 0 0.4
@@ -20,6 +20,8 @@ xntest ntest vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=
 vtfix tfix 0 0.5
 vttest tfix ttest 0
 xttest ttest vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+vltest nfix ltest 0
+xltest ltest vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * column loads: a few gates on each line plus wire
 xn1 nfix vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,12 +34,12 @@ xt2 tfix vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68
 xt3 tfix vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xt4 tfix vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cvbt vbt 0 0.5p
+xl1 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl2 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl3 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xl4 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cvbl vbl 0 1p
 vpfix pfix 0 0.8
-xp1 pfix vbp vddl vddl sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xp2 pfix vbp vddl vddl sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xp3 pfix vbp vddl vddl sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xp4 pfix vbp vddl vddl sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-cvbp vbp 0 0.5p
 xa1 pfix vbpa vddl vddl sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa2 pfix vbpa vddl vddl sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xa3 pfix vbpa vddl vddl sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,7 +56,8 @@ run
 
 meas tran vbn_unit_a avg i(vntest) from=4.5u to=5u
 meas tran vbt_unit_a avg i(vttest) from=4.5u to=5u
-meas tran vbp_v avg v(vbp) from=4.5u to=5u
+meas tran vbl_unit_a avg i(vltest) from=4.5u to=5u
+meas tran vbl_v avg v(vbl) from=4.5u to=5u
 meas tran vbpa_v avg v(vbpa) from=4.5u to=5u
 meas tran vcmx_v avg v(vcmx) from=4.5u to=5u
 meas tran vbn_v avg v(vbn) from=4.5u to=5u
@@ -65,10 +68,12 @@ meas tran supply_a avg i(vvdd) from=4.5u to=5u
 
 let vbn_unit_ua = vbn_unit_a * 1e6
 let vbt_unit_ua = vbt_unit_a * 1e6
+let vbl_unit_ua = vbl_unit_a * 1e6
 let replica_swing_mv = (vdd_v - replica_v) * 1000
 let supply_ua = -supply_a * 1e6
 echo vbn_unit_ua = $&vbn_unit_ua
 echo vbt_unit_ua = $&vbt_unit_ua
+echo vbl_unit_ua = $&vbl_unit_ua
 echo replica_swing_mv = $&replica_swing_mv
 echo supply_ua = $&supply_ua
 

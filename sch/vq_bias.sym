@@ -15,7 +15,7 @@ B 5 -122.5 -62.5 -117.5 -57.5 {name=VREFP dir=in}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=VREFN dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=VBN dir=out}
 B 5 117.5 -32.5 122.5 -27.5 {name=VBPA dir=out}
-B 5 117.5 -2.5 122.5 2.5 {name=VBP dir=out}
+B 5 117.5 -2.5 122.5 2.5 {name=VBL dir=out}
 B 5 117.5 27.5 122.5 32.5 {name=VBT dir=out}
 B 5 117.5 57.5 122.5 62.5 {name=VCMX dir=out}
 B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
@@ -29,7 +29,7 @@ T {VBN} 95 -66 0 1 0.15 0.15 {}
 L 4 100 -30 120 -30 {}
 T {VBPA} 95 -36 0 1 0.15 0.15 {}
 L 4 100 0 120 0 {}
-T {VBP} 95 -6 0 1 0.15 0.15 {}
+T {VBL} 95 -6 0 1 0.15 0.15 {}
 L 4 100 30 120 30 {}
 T {VBT} 95 24 0 1 0.15 0.15 {}
 L 4 100 60 120 60 {}
