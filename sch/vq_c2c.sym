@@ -1,0 +1,39 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -120 100 -120 {}
+L 4 100 -120 100 120 {}
+L 4 100 120 -100 120 {}
+L 4 -100 120 -100 -120 {}
+B 5 -122.5 -92.5 -117.5 -87.5 {name=INP dir=in}
+L 4 -120 -90 -100 -90 {}
+T {INP} -95 -96 0 0 0.15 0.15 {}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=INM dir=in}
+L 4 -120 -60 -100 -60 {}
+T {INM} -95 -66 0 0 0.15 0.15 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=CKD dir=in}
+L 4 -120 -30 -100 -30 {}
+T {CKD} -95 -36 0 0 0.15 0.15 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=CKDB dir=in}
+L 4 -120 0 -100 0 {}
+T {CKDB} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VBN dir=in}
+L 4 -120 30 -100 30 {}
+T {VBN} -95 24 0 0 0.15 0.15 {}
+B 5 117.5 -92.5 122.5 -87.5 {name=D dir=out}
+L 4 100 -90 120 -90 {}
+T {D} 95 -96 0 1 0.15 0.15 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
+L 4 0 -140 0 -120 {}
+T {VDD} 5 -111 0 0 0.15 0.15 {}
+B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+L 4 0 140 0 120 {}
+T {VSS} 5 99 0 0 0.15 0.15 {}
+T {@symname} -40 -10 0 0 0.2 0.2 {}
+T {@name} 105 -140 0 0 0.2 0.2 {}
