@@ -1,49 +1,64 @@
-vq_latch regeneration time constant
-* VBP is fixed here; in the macro the replica loop sets it for the swing.
-.param vbp=0.30
-.param vcm={vdd-0.15}
-.param vin=1m
+vq_slice regeneration time constant, with vq_bias and vq_clkgen
+* Slice 7 (threshold 0) with its trim code at 8, which moves the threshold by
+* half a step (about +4 mV). The input sits 0.5 mV past that, so the latch
+* starts regeneration from a small imbalance and the fit stays small-signal.
+.param vin_offset=4.5m
+.param tramp=20n tph=300n tclk=380n
+* The bias wakes with the clocks held low, as in the staircase bench.
 
-* supply
-vvdd vdd 0 {vdd}
+* supply and references
+vvdd vdd 0 pwl(0 0 {tramp} {vdd})
 vvss vss 0 0
+vrefp refp_src 0 pwl(0 0 {tramp} 0.9)
+vrefn refn_src 0 pwl(0 0 {tramp} 0.3)
+rrefp refp_src vrefp 5
+rrefn refn_src vrefn 5
 
-* clocks, 1 GHz, 30 ps edges
-vlck lcks 0 pulse(0 {vdd} 0.5n 30p 30p 0.47n 1n)
-vlckb lckbs 0 pulse({vdd} 0 0.5n 30p 30p 0.47n 1n)
-rlck lcks lck 50
-rlckb lckbs lckb 50
-* reset pulse at start of tracking
-vrstb rstbs 0 pulse({vdd} 0 1.03n 30p 30p 70p 1n)
-rrstb rstbs rstb 50
+* ladder taps 7 and 8 of each string, held by the reference
+vuprev uprev_src 0 pwl(0 0 {tramp} 0.5625)
+vdprev dprev_src 0 pwl(0 0 {tramp} 0.6375)
+ruprev uprev_src uprev 5
+rdprev dprev_src dprev 5
+vutap utap_src 0 pwl(0 0 {tramp} 0.6)
+vdtap dtap_src 0 pwl(0 0 {tramp} 0.6)
+rutap utap_src utap 5
+rdtap dtap_src dtap 5
 
-* tail bias, one diode-connected unit
-ibias vdd vbn 10u
-xmbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* clocks, 30 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} {tclk} 30p 30p 470p 1n)
+vph1 ph1_src 0 pulse(0 {vdd} {tph+2.35n} 30p 30p 1.84n 4n)
+vph2 ph2_src 0 pulse(0 {vdd} {tph+0.35n} 30p 30p 1.84n 4n)
+rclk clk_src clk 50
+rph1 ph1_src ph1 50
+rph2 ph2_src ph2 50
 
-* load bias
-vvbp vbp 0 {vbp}
+* input
+vinp inp_src 0 pwl(0 0 {tramp} {0.6+vin_offset/2})
+vinm inm_src 0 pwl(0 0 {tramp} {0.6-vin_offset/2})
+rinp inp_src vinp 25
+rinm inm_src vinm 25
 
-* input, 1 mV difference through the preamp output resistance
-vinp inps 0 {vcm+vin/2}
-vinm inms 0 {vcm-vin/2}
-rinp inps inp 2k
-rinm inms inm 2k
+* trim code 8
+vthi thi 0 pwl(0 0 {tramp} {vdd})
 
-xdut inp inm outp outm lck lckb rstb vbn vbp vdd vss vq_latch
+xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
+xclk clk ph1 ph2 clkt clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
+xdut vinp vinm uprev utap dprev dtap 0 0 0 thi clkt clkc ph1t ph1c ph2t ph2c
++ vbn vbpa vbl vbt vcmx d vdd vss vq_slice
+cd d 0 20f
 
-* next stage gate load
-coutp outp 0 10f
-coutm outm 0 10f
+* column wire on the spines
+cclkt clkt 0 200f
+cclkc clkc 0 200f
 
-* output difference
-ediff diff 0 outp outm 1
+* latch output difference
+bdiff diff 0 v='abs(v(xdut.lp)-v(xdut.lm))'
 
-.tran 1p 2n
-* second regeneration phase starts at 1.5 ns
-.meas tran t20 when v(diff)=20m rise=1 td=1.5n
-.meas tran t200 when v(diff)=200m rise=1 td=1.5n
-.meas tran tau_ps param='(t200-t20)/ln(10)*1e12'
-.meas tran vend find v(diff) at=1.95n
-.meas tran swing_mv param='vend*1000'
+.tran 20p 407n
+* regeneration starts at the rising edge at 405 ns
+.meas tran t10 when v(diff)=10m rise=1 td=405n
+.meas tran t60 when v(diff)=60m rise=1 td=405n
+.meas tran tau_ps param='(t60-t10)/ln(6)*1e12'
+.meas tran start_mv find v(diff) at=405.05n
+.meas tran swing_mv find v(diff) at=405.45n
 .end

@@ -15,11 +15,19 @@ Loads too strong
 PMOS cross-coupled pair
    The plan's PMOS pair at 160 uA and 300 mV swing gave 76.8 ps at tt (27 C), against 66.7 ps for the NMOS pair alone at 200 uA and about 420 mV. At ss, 105 C and 1.08 V the figures were 82.4 ps and 70.0 ps. The gate drive of the PMOS pair is at most the swing, below its threshold, so it adds capacitance and little gain. It was removed, as the second review of the plan suggested.
 
-Triode load leaves triode (open)
-   Near full tail current the load's saturation current is close to its triode current, so above a VBP threshold the swing jumps (318 mV to 680 mV between VBP 0.28 V and 0.35 V at tt). The replica loop will have a narrow, steep window. Not fixed yet.
+Triode load leaves triode
+   Near full tail current the load's saturation current is close to its triode current, so above a VBP threshold the swing jumps (318 mV to 680 mV between VBP 0.28 V and 0.35 V at tt). This load is gone (see the probe below).
 
-Regeneration time constant (open)
-   The fit gives about 60 ps, which means about 38 fF on each output at gm x R near 2. Smaller tail switches and tail units, and more current, are the next steps. The row stays pending.
+Load and current chosen by a probe
+   The latch alone was probed at tt at both temperature ends, at ss, 1.08 V at both ends and at ff, 1.32 V, 105 C, with an ideal loop setting VBP or the tail current for the stated swing, a 3 fF converter load a side, 0.2 mV of input through 7.5 kohm, and a fit from 10 mV to 100 mV of output difference (a scratch deck, not a bench of the project).
+
+   * PMOS triode loads held to 450 mV at full current gave 57 to 63 ps at tt. At balance the outputs sit only 100 to 130 mV below VDD, where the load is deep in triode, so R at balance is low and cancels most of gm.
+   * A PMOS current source in parallel with an rppd load did no better (50 to 80 ps). The source sits in triode at balance for the same reason.
+   * An rppd load with the loop on the tail current gives R at balance exactly. At 200 uA, a 450 mV swing gave 44 ps at -40 C and 66 ps at 105 C (tt), 600 mV gave 36 and 48 ps, and 700 mV gave 34 and 43 ps. The chosen 700 mV, 3.5 kohm design gave 37.5 ps and 48.9 ps at ss, 1.08 V, -40 C and 105 C, and 40.5 ps at ff, 1.32 V, 105 C.
+   * Wider cross pairs (5u to 8u) were slower, because their gate and drain capacitance grows faster than gm. A 2u pair was slower too. Halving the tracking pair to 0.5u saved 3 to 4 ps but leaves the tail without headroom at slow and 105 C, so it stays at 1u.
+   * The converter's input is a large share of the node: removing the 3 fF load took 48 ps to 39 ps at tt and 105 C (600 mV design).
+
+   The latch therefore has 3.5 kohm rppd loads, a 3u/0.13u cross pair, 1u tracking and reset devices and 4u clock switches, and vq_bias sets its tail (twenty units on VBL) so that the output carrying all of it sits 0.70 V below VDD. The tail then follows the rppd corner (180 uA at slow, 222 uA at fast, from the bias bench's replica). The row stays pending at the slow and hot corners, where the probe is above 45 ps.
 
 Subtractor
 ----------
@@ -29,3 +37,48 @@ Charge injection on X
 
 Convergence ratio measured against the wrong target
    The bench first took its ratio against the ideal level, so the injection offset skewed it (0.76 to 0.86). It now takes the ratio against the settled level.
+
+Bias
+----
+
+Swing reference moved over corners
+   A reference made from a constant-gm current through an rppd string gave 310 mV at slow and 627 mV at fast for 450 mV, because the current still follows mobility. The reference is now the trim reference current (0.3 V across 18 rppd units) mirrored twice into 21 matched units, so the drop is a resistor ratio times 0.3 V: 695 mV at tt, 685 mV at slow and 708 mV at fast against 700 mV (bias bench).
+
+Swing mirror error at slow
+   A simple 1:2 NMOS mirror gave 3 % too much current, because its output drain sat 80 mV above the diode's. Longer devices moved the error to slow (-3.7 %). A self-cascoded mirror holds both drains within 6 mV and fixed it.
+
+PMOS drain and source swapped
+   A schematic generator put the drain on the top pin of PMOS devices. Reading the netlist showed the swing mirror and the amplifier's devices reversed before any run.
+
+Trim unit current and VCMX
+   With 1.6 uA trim units the preamplifier's step was 15 mV, because its pair gives 0.22 mS, not 0.4 mS. A second VBT diode unit halves the unit to 0.8 uA (0.82 uA in the bias bench at tt). VCMX at 0.65 V left the preamplifier's tail node at 0.19 V (0.10 V at slow), so the tail lost current. VCMX now comes from 9/12 of the reference divider (0.78 V at tt).
+
+Preamplifier and trim DAC
+-------------------------
+
+Gain of 3 and 500 ps settling cannot both be had
+   Each output carries about 20 fF and each pair device gives about 0.22 mS at 17 uA (2u/0.2u, chosen for 5.5 fF of input capacitance with its Miller part). Settling to 1 % within the track phase limits the gain to about 1.1, so the load was sized for settling: gain 1.15 and 529 ps at tt (preamp bench). The gain row of the plan is not met. The latch's offset is then divided by only 1.15, which the trim absorbs.
+
+Triode loads saturate on the pulled-down side
+   With narrow loads the side pulled down by the pair and the trim DAC saturated, and the output settled slowly (over 1 us). Wider loads fixed it at the cost of gain.
+
+Trim step uneven with equal switches
+   With equal 0.3u switches the 8-unit bit's node sat lower, so its units lost current (13.1 mV for the middle step against 15.1 mV for the others). The switch widths now scale with the bit current.
+
+Clocks and converter
+--------------------
+
+Splitter too slow
+   A first splitter of four stages took 250 ps from CLK to the spines (FO4 about 64 ps at tt). The pin now drives an inverter and a passgate directly, with a cross-coupled pair between them, two stages to each spine: 132 ps from CLK to LCK in a far slice at tt and 192 ps at slow (clock bench). The skew between CLKT and CLKC is 40 ps at tt and 89 ps at slow, and stays open.
+
+Reset pulse too long
+   Three inverters gave 200 ps. One inverter at L 0.3 um gives 71 ps at tt.
+
+Converter output could not go low
+   A pair with a PMOS mirror load cannot pull its output below about VDD - VGS, which is above the next inverter's threshold (reasoned, not simulated). The converter is a folded amplifier with 2x mirrors into a 40 uA node that swings rail to rail, followed by a clocked keeper and the output inverter. Its delay is 207 ps at tt and 333 ps at slow (clock bench), against 120 ps budgeted, and CLK to D is 575 ps at tt. This is open.
+
+Simulation time
+---------------
+
+Whole flash too slow to simulate
+   The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running (reltol 1e-4), and the bias needs about 300 ns to wake, mostly the trim loop and VBL slewing their capacitors. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 300 ns and CLK at 380 ns, and the staircase runs at reltol 1e-3.
