@@ -71,7 +71,7 @@ cd13 d13 0 20f
 cd14 d14 0 20f
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
-.save i(vvdd) i(vrefp) i(vrefn) v(vdd)
+.save i(vvdd) i(vrefp) i(vrefn) v(vdd) v(xflash.vbl) v(xflash.vbt) v(xflash.vcmx) v(xflash.vbn)
 
 .control
 let tsteps = 400n
@@ -79,6 +79,17 @@ let tstep = 4n
 let ttoggle = 464n
 tran 20p 477n
 meas tran vddval find v(vdd) at=tsteps
+
+* bias lines when the steps start, and 100 ns earlier
+let tearly = tsteps - 100n
+meas tran vbl_early_v find v(xflash.vbl) at=$&tearly
+meas tran vbl_v find v(xflash.vbl) at=tsteps
+meas tran vbt_early_v find v(xflash.vbt) at=$&tearly
+meas tran vbt_v find v(xflash.vbt) at=tsteps
+meas tran vcmx_early_v find v(xflash.vcmx) at=$&tearly
+meas tran vcmx_v find v(xflash.vcmx) at=tsteps
+meas tran vbn_early_v find v(xflash.vbn) at=$&tearly
+meas tran vbn_v find v(xflash.vbn) at=tsteps
 
 * every line 100 ps before the last rising edge of each step
 let ok = 0
