@@ -1,8 +1,8 @@
 vq_clkgen, vq_clklocal and vq_c2c at 1 GHz
 .param vcm={vdd-0.15}
 .param vin=5m
-* latch tail unit current, set for about 450 mV of swing in place of the swing loop
-.param iunit=6.3u
+* latch tail unit current, about 0.7 V of swing in place of the swing loop
+.param iunit=10u
 
 * supplies, split for the current figures
 vddgen vddgen 0 {vdd}
@@ -187,7 +187,7 @@ vinp inps 0 pulse({vcm-vin/2} {vcm+vin/2} 1.52n 30p 30p 970p 2n)
 vinm inms 0 pulse({vcm+vin/2} {vcm-vin/2} 1.52n 30p 30p 970p 2n)
 rinp inps inp 2k
 rinm inms inm 2k
-xlat inp inm outp outm lck14 lckb14 rstb14 vbl vddlat vss vq_latch
+xlat inp inm lck14 lckb14 rstb14 vbl outp outm vddlat vss vq_latch
 xc2c outp outm ckd14 ckdb14 vbn d vddc2c vss vq_c2c
 cd d 0 20f
 
@@ -205,6 +205,14 @@ cd d 0 20f
 .meas tran reset_ps param='t_reset*1e12'
 .meas tran t_close trig v(ckd14) val={vdd/2} fall=1 td=6.5n targ v(lckb14) val={vdd/2} rise=1 td=6.5n
 .meas tran close_to_track_ps param='t_close*1e12'
+
+* far slice tracking window, start after the CLK fall and end after the CLK rise
+.meas tran t_window integ par('v(lckb14) > vdd/2 ? 1 : 0') from=8n to=9n
+.meas tran track_window_ps param='t_window*1e12'
+.meas tran t_track_start trig v(clk) val={vdd/2} fall=1 td=8n targ v(lckb14) val={vdd/2} rise=1 td=8n
+.meas tran track_start_ps param='t_track_start*1e12'
+.meas tran t_track_end trig v(clk) val={vdd/2} rise=1 td=8.9n targ v(lckb14) val={vdd/2} fall=1 td=8.9n
+.meas tran track_end_ps param='t_track_end*1e12'
 
 * CLK pin to D, rising after the 8 ns edge and falling after the 9 ns edge
 .meas tran t_dr trig v(clk) val={vdd/2} rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
@@ -234,8 +242,8 @@ cd d 0 20f
 .meas tran track_changes_count param='(abs(dend3-dstart3) > 0.1 ? 1 : 0) + (abs(dend4-dstart4) > 0.1 ? 1 : 0) + (abs(dend5-dstart5) > 0.1 ? 1 : 0) + (abs(dend6-dstart6) > 0.1 ? 1 : 0) + (abs(dend7-dstart7) > 0.1 ? 1 : 0) + (abs(dend8-dstart8) > 0.1 ? 1 : 0) + (abs(dend9-dstart9) > 0.1 ? 1 : 0) + (abs(dend10-dstart10) > 0.1 ? 1 : 0)'
 
 * converter alone: latch output difference at half swing to D
-.meas tran t_cr trig par('v(outp)-v(outm)') val=0.225 rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
-.meas tran t_cf trig par('v(outp)-v(outm)') val=-0.225 fall=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
+.meas tran t_cr trig par('v(outp)-v(outm)') val=0.35 rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
+.meas tran t_cf trig par('v(outp)-v(outm)') val=-0.35 fall=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
 .meas tran c2c_delay_ps param='max(t_cr, t_cf)*1e12'
 
 * latch swing late in regeneration

@@ -15,29 +15,29 @@ C {devices/opin.sym} -400 -320 0 0 {name=p8 lab=PH2T}
 C {devices/opin.sym} -400 -280 0 0 {name=p9 lab=PH2C}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNCKIN l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNCKIN l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=CKBAR}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {inverting branch, fanout near 2} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPCKIN l=0.13u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=48.68u pd=48.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPCKIN l=0.13u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=CKBAR}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {inverting branch pull-up} 260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNCKG l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNCKG l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=CKPASS}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {passgate, delay of one inverter} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPCKG l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPCKG l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=CKPASS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=VSS}
@@ -71,34 +71,34 @@ C {devices/lab_pin.sym} 320 290 0 0 {name=l30 sig_type=std_logic lab=CKBAR}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l31 sig_type=std_logic lab=CKPASS}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {weak cross pair pull-up} 260 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MNCKT l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MNCKT l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l35 sig_type=std_logic lab=CKBAR}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {spine driver, 300 fF spine} 560 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPCKT l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
+T {spine driver, 320 fF spine} 560 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPCKT l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l38 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l39 sig_type=std_logic lab=CKBAR}
 C {devices/lab_pin.sym} 920 260 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {spine driver pull-up, twice NMOS} 860 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNCKC l=0.13u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=6.8p ad=6.8p ps=40.68u pd=40.68u}
+T {spine pull-up, 5u fingers} 860 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNCKC l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.3p ad=3.8p ps=32.12u pd=21.52u}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=CLKC}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l43 sig_type=std_logic lab=CKPASS}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {spine driver, 300 fF spine} 1160 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MPCKC l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=13.6p ad=13.6p ps=80.68u pd=80.68u}
+T {spine driver, 320 fF spine} 1160 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MPCKC l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l46 sig_type=std_logic lab=CLKC}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l47 sig_type=std_logic lab=CKPASS}
 C {devices/lab_pin.sym} 1520 260 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {spine driver pull-up, twice NMOS} 1460 305 0 0 0.2 0.2 {}
+T {spine pull-up, 5u fingers} 1460 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNP1IN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l49 sig_type=std_logic lab=P1BAR}
@@ -162,8 +162,8 @@ C {devices/lab_pin.sym} 620 810 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 780 0 0 {name=l83 sig_type=std_logic lab=P1BAR}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l84 sig_type=std_logic lab=VSS}
 T {spine driver, 350 fF phase line} 560 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MPP1T l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MPP1T l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 920 750 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 810 0 0 {name=l86 sig_type=std_logic lab=PH1T}
 C {devices/lab_pin.sym} 880 780 0 0 {name=l87 sig_type=std_logic lab=P1BAR}
@@ -176,8 +176,8 @@ C {devices/lab_pin.sym} 1220 810 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l91 sig_type=std_logic lab=P1PASS}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {spine driver, 350 fF phase line} 1160 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MPP1C l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 780 0 0 {name=MPP1C l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 1520 750 0 0 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 810 0 0 {name=l94 sig_type=std_logic lab=PH1C}
 C {devices/lab_pin.sym} 1480 780 0 0 {name=l95 sig_type=std_logic lab=P1PASS}
@@ -246,8 +246,8 @@ C {devices/lab_pin.sym} 620 1330 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 1300 0 0 {name=l131 sig_type=std_logic lab=P2BAR}
 C {devices/lab_pin.sym} 620 1300 0 0 {name=l132 sig_type=std_logic lab=VSS}
 T {spine driver, 350 fF phase line} 560 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MPP2T l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MPP2T l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 920 1270 0 0 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1330 0 0 {name=l134 sig_type=std_logic lab=PH2T}
 C {devices/lab_pin.sym} 880 1300 0 0 {name=l135 sig_type=std_logic lab=P2BAR}
@@ -260,8 +260,8 @@ C {devices/lab_pin.sym} 1220 1330 0 0 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l139 sig_type=std_logic lab=P2PASS}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l140 sig_type=std_logic lab=VSS}
 T {spine driver, 350 fF phase line} 1160 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MPP2C l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MPP2C l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 1520 1270 0 0 {name=l141 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 1330 0 0 {name=l142 sig_type=std_logic lab=PH2C}
 C {devices/lab_pin.sym} 1480 1300 0 0 {name=l143 sig_type=std_logic lab=P2PASS}

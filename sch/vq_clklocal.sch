@@ -27,15 +27,15 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=LCK}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=CLKC}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {drives 6 fF switch gate} 260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNCKD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNCKD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=CKD}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=CLKC}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {converter clock, falls with LCK} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPCKD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {close edge drives NOR and keeper} 560 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPCKD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=CKD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=CLKC}
@@ -69,15 +69,15 @@ C {devices/lab_pin.sym} 320 290 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l31 sig_type=std_logic lab=CKD}
 C {devices/lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {NOR input from converter clock} 260 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MPTT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MPTT l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l34 sig_type=std_logic lab=NORMID}
 C {devices/lab_pin.sym} 580 260 0 0 {name=l35 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {series pull-up, outer input} 560 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPTD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPTD l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=NORMID}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l38 sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 880 260 0 0 {name=l39 sig_type=std_logic lab=CKD}
