@@ -3,7 +3,7 @@ vq_slice regeneration time constant, with vq_bias and vq_clkgen
 * half a step (about +4 mV). The input sits 0.5 mV past that, so the latch
 * starts regeneration from a small imbalance and the fit stays small-signal.
 .param vin_offset=4.5m
-.param tramp=20n tph=300n tclk=380n
+.param tramp=20n tph=180n tclk=260n
 * The bias wakes with the clocks held low, as in the staircase bench.
 
 * supply and references
@@ -54,11 +54,27 @@ cclkc clkc 0 200f
 * latch output difference
 bdiff diff 0 v='abs(v(xdut.lp)-v(xdut.lm))'
 
-.tran 20p 407n
-* regeneration starts at the rising edge at 405 ns
-.meas tran t10 when v(diff)=10m rise=1 td=405n
-.meas tran t60 when v(diff)=60m rise=1 td=405n
-.meas tran tau_ps param='(t60-t10)/ln(6)*1e12'
-.meas tran start_mv find v(diff) at=405.05n
-.meas tran swing_mv find v(diff) at=405.45n
+.control
+tran 20p 287n
+
+* Fit from 10 mV to 60 mV of output difference, or from twice the starting
+* imbalance where the input lands farther from the threshold at a corner.
+meas tran start_v find v(diff) at=285.05n
+let low = 10m
+if start_v > 5m
+  let low = 2*start_v
+end
+let high = 6*low
+meas tran t_low when v(diff)=$&low rise=1 td=285.05n
+meas tran t_high when v(diff)=$&high rise=1 td=285.05n
+meas tran swing_v find v(diff) at=285.45n
+let tau_ps = (t_high - t_low)/ln(6)*1e12
+let start_mv = start_v*1000
+let fit_low_mv = low*1000
+let swing_mv = swing_v*1000
+echo "tau_ps = $&tau_ps"
+echo "start_mv = $&start_mv"
+echo "fit_low_mv = $&fit_low_mv"
+echo "swing_mv = $&swing_mv"
+.endc
 .end

@@ -50,6 +50,9 @@ Swing mirror error at slow
 PMOS drain and source swapped
    A schematic generator put the drain on the top pin of PMOS devices. Reading the netlist showed the swing mirror and the amplifier's devices reversed before any run.
 
+Bias too slow to wake
+   After a 20 ns supply ramp the lines took 235 ns (VBN), 546 ns (VBL) and 286 ns (VCMX) at tt, and VBT had not settled after 1.5 us, because small currents slewed large capacitors: VBT carries 225 trim-unit gates (about 3.5 pF) fed by 1.6 uA, VBL carries 300 tail gates fed by a 10 uA amplifier, and the constant-gm core's positive feedback loop held the 9 pF VBN line. The core now runs on its own diode node, a 40 uA branch drives VBN, VBT is fed by fifteen 1.6 uA sources into thirty diode units (still 0.8 uA a unit), the swing amplifier's tail is 30 uA, and the loop capacitors are smaller. Every line settles within 2 % in 129 ns at tt, 174 ns at slow and 107 ns at fast (bias bench), with phase margins of 66 to 68 degrees (swing loop) and 77 degrees (trim loop) from hand AC probes with the column's loads. The supply current rose to 255 uA at tt.
+
 Trim unit current and VCMX
    With 1.6 uA trim units the preamplifier's step was 15 mV, because its pair gives 0.22 mS, not 0.4 mS. A second VBT diode unit halves the unit to 0.8 uA (0.82 uA in the bias bench at tt). VCMX at 0.65 V left the preamplifier's tail node at 0.19 V (0.10 V at slow), so the tail lost current. VCMX now comes from 9/12 of the reference divider (0.78 V at tt).
 
@@ -70,6 +73,12 @@ Clocks and converter
 
 Splitter too slow
    A first splitter of four stages took 250 ps from CLK to the spines (FO4 about 64 ps at tt). The pin now drives an inverter and a passgate directly, with a cross-coupled pair between them, two stages to each spine: 132 ps from CLK to LCK in a far slice at tt and 192 ps at slow (clock bench). The skew between CLKT and CLKC is 40 ps at tt and 89 ps at slow, and stays open.
+
+Wide single-finger PMOS drivers lose drive
+   At ss, -40 C, 1.08 V an sg13_lv_pmos 40u wide in one finger gave 1.66 mA against 4.97 mA in eight fingers, so the spine drivers' rising edges took about 160 ps and the skew between CLKT and CLKC was 89 ps. The wide devices of vq_clkgen are now drawn in 5 um fingers: skew 15 ps at slow, 9 ps at tt (clock bench).
+
+Tracking started after the next rising edge at slow
+   At slow LCKB rose 515 ps after CLK fell, so the latch never tracked. The NOR's series pull-up and the CKD inverter were too weak for about 20 fF on LCKB. With 4u pull-ups and a 1u/2u CKD inverter tracking starts 286 ps after CLK falls at slow (192 ps at tt) and lasts 461 ps a period (478 ps at tt). The start is still later than the 150 ps aimed for, and LCKB falls 30 to 50 ps after LCK rises, so both switches conduct briefly.
 
 Reset pulse too long
    Three inverters gave 200 ps. One inverter at L 0.3 um gives 71 ps at tt.
