@@ -86,6 +86,14 @@ Reset pulse too long
 Converter output could not go low
    A pair with a PMOS mirror load cannot pull its output below about VDD - VGS, which is above the next inverter's threshold (reasoned, not simulated). The converter is a folded amplifier with 2x mirrors into a 40 uA node that swings rail to rail, followed by a clocked keeper and the output inverter. Its delay is 207 ps at tt and 333 ps at slow (clock bench), against 120 ps budgeted, and CLK to D is 575 ps at tt. This is open.
 
+Ladder and refresh
+------------------
+
+Bucket refresh loads the ladder taps
+   The first staircase runs resolved only 4 of the 16 steps: slices 2 to 13 fired one code early. A run that saved the taps showed tap 8 of the up string at 0.559 V and of the down string at 0.628 V, 69 mV apart where they should be equal, after the input had rested at code 0 through the wake-up. Every refresh takes a charge of about C x (tap - VIN) from each tap, where C is the switch junctions on the bucket's input plate plus Cb x Cpb / (Cb + Cpb) from the junctions on its X plate (about 30 fF together). With the input far from a string's taps, all fifteen slices pull that string the same way, and the mid taps move by about 32 segment resistances times one slice's current. The error follows the input with the refresh loop's time constant (about 15 ns), so it acts as an input-dependent threshold shift. The same charge pulled VCMX from 0.78 V to 0.65 V once the refresh started.
+
+   Four whole-flash runs at tt compared the fixes (scratch decks, 4 ns steps): the ladder as drawn with the input at mid-scale through the wake-up resolved 9 steps, half the segment resistance with the input at code 0 resolved 8, half the resistance with the input at mid-scale resolved 16, and a quarter of the resistance with the input at code 0 resolved 15 (slice 14 fired at 487 mV). The segments are now 4u/1.6u (about 122 ohm, 0.31 mA a string, 0.37 mW for the ladder), and the staircase bench rests the input at mid-scale while the macro wakes. The case with the input at code 0 stays as the staircase_bottom bench, a listed miss. The ladder needs a lower impedance, or the refresh less charge, before the thresholds can hold 15 mV after trim with a moving input, and this is open.
+
 Simulation time
 ---------------
 
