@@ -98,4 +98,4 @@ Simulation time
 ---------------
 
 Whole flash too slow to simulate
-   The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running (reltol 1e-4), and the bias needs about 300 ns to wake, mostly the trim loop and VBL slewing their capacitors. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 300 ns and CLK at 380 ns, and the staircase runs at reltol 1e-3.
+   The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running at reltol 1e-4 (about 4.8 s at 1e-3), against about 0.4 s for one slice with the bias and clock generator. The KLU solver gave no gain, so the device models dominate. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 180 ns and CLK at 260 ns, and the staircase runs at reltol 1e-3. A staircase run takes about 16 minutes of one core at tt.

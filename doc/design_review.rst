@@ -12,11 +12,13 @@ DR1  X-node capacitance makes the subtractor      serious  Small input pair (2u/
 DR2  Trim step follows temperature                serious  Unit current from 0.3 V across matched rppd units  bias bench: VBT unit 0.82 uA at tt; trimrange and trimref
                                                                                                               benches not built yet
 DR3  MSB-first search truncates                   serious  Force ideal + half a step, majority of reads       trim bench and logic bench, not built yet
-DR4  Latch cannot reach 45 ps at 160 uA, 300 mV   serious  rppd loads, 0.7 V swing set by a loop on the tail  regen bench (slice with vq_bias): 39.7 ps at -40 C, 40.8 ps
-                                                           current                                            at 105 C, tt
-DR5  Delay budget undercounts gate delays         serious  Two-stage splitter, one local gate to the latch    clock bench: CLK to D 575 ps at tt, so the row is open;
-                                                           clock                                              delay bench not built yet
-DR6  Clock power is half of C V^2 f               serious  Budget recounted from the staircase bench          staircase bench power figure
+DR4  Latch cannot reach 45 ps at 160 uA, 300 mV   serious  rppd loads, 0.7 V swing set by a loop on the tail  regen bench (slice with vq_bias and vq_clkgen): 32.2 and
+                                                           current                                            39.8 ps at tt, 44.3 and 44.9 ps at slow, 30.1 and 37.1 ps at
+                                                                                                              fast (-40 C and 105 C)
+DR5  Delay budget undercounts gate delays         serious  Two-stage splitter, one local gate to the latch    clock bench: CLK to D 525 ps at tt, 730 ps at slow, so the
+                                                           clock                                              row is open; delay bench not built yet
+DR6  Clock power is half of C V^2 f               serious  Budget recounted from the staircase bench and the  staircase bench: 9.98 mW at tt, clock blocks 3.4 mW; power
+                                                           block benches (README)                             row open
 DR7  Ladder loads a 50 ohm reference              serious  Reference through 5 ohm in every bench, 1.4 pF MIM staircase and regen benches drive VREFP and VREFN through 5
                                                            on each end                                        ohm; trim bench at slices 0 and 14 not built yet
 DR8  Model cannot reproduce codes held from 27 C  serious  Model carries offset and step at trim point and    model_agreement row, model not built yet
@@ -24,8 +26,8 @@ DR8  Model cannot reproduce codes held from 27 C  serious  Model carries offset 
 DR9  Start-up figure passes a dead bias           serious  Timed from VDD at 98 %, bias within 25 % of its    startup bench not built yet; the bias bench prints its
                                                            forced point                                       settling time
 DR10 Transmission gates near mid-rail at slow     serious  L of 0.3 um, sized at slow                         subtractor bench: 3.8 kohm near 0.6 V at slow
-DR11 Power-up and new forced levels need settling serious  Staircase from a supply ramp; refresh runs 25      staircase bench (wake-up 400 ns); subtractor bench ratio
-                                                           periods before the first step                      0.832 at slow
+DR11 Power-up and new forced levels need settling serious  Staircase from a supply ramp; refresh runs 25      staircase bench (refresh from 180 ns, steps from 280 ns): 16
+                                                           periods before the first step                      of 16 steps at tt; subtractor bench ratio 0.832 at slow
 DR12 CI time over its aim                         minor    Whole-macro benches hold the clocks while the bias wall time printed by .ci/run
                                                            wakes; trim runs at most 30 s (not built yet)
 DR13 Search has no fail flag and reads unknown D  minor    Out-of-range flag, X on D is a failure             logic bench, not built yet
@@ -37,8 +39,8 @@ R1   PMOS cross-coupled pair never turns on in a  serious  PMOS pair removed; rp
 R2   Delay bench loads the clock tree with two    serious  Clock spines run the whole column with wire        staircase bench runs all fifteen slices on the spines; delay
      slices                                                estimates in vq_flash                              bench not built yet, listed in signoff/pending with this
                                                                                                               rule
-L1   Latch load cancels over half of its gain,    serious  Load and current chosen by a probe (design notes): regen bench at both temperature ends (as DR4); slow and fast
-     heavy node                                            rppd 3.5 kohm, 3u cross pair, 1u tracking and      in signoff/pending
+L1   Latch load cancels over half of its gain,    serious  Load and current chosen by a probe (design notes): regen bench at both temperature ends and every corner (as
+     heavy node                                            rppd 3.5 kohm, 3u cross pair, 1u tracking and      DR4)
                                                            reset devices
 L2   Regen bench gives no value at slow and fast  serious  Bench runs vq_slice with vq_bias and vq_clkgen     regen bench at every corner
 L3   Alpha measured with a stand-in gate on X     minor    Alpha measured on the slice, settled error as the  alpha bench: 0.9755 (P), 0.9760 (M), settled error -3.1 mV
@@ -50,11 +52,11 @@ V1   Triode load at 450 mV cannot give 2 kohm at  serious  rppd load gives R exa
                                                            V)
 V2   Converter cannot cross in 150 ps within 0.5  serious  Folded amplifier of 40 uA into a rail-to-rail      clock bench: converter 207 ps at tt, 333 ps at slow, open
      mW                                                    node, then a clocked keeper
-V3   One-level spine puts a third gate before     serious  Splitter at the input, two spines, NOR of the true clock bench: CLK to LCK 132 ps at tt, 192 ps at slow
-     regeneration                                          clock ends tracking
-V4   Power table 1.1 mW short                     serious  Recounted from the staircase figure                staircase bench power figure
-V5   Tail leaves saturation in track at slow, 105 minor    Tracking pair kept at 1u for the tail's headroom   regen at slow, in signoff/pending
-     C
+V3   One-level spine puts a third gate before     serious  Splitter at the input, two spines, NOR of the true clock bench: CLK to LCK 132 ps at tt, 196 ps at slow;
+     regeneration                                          clock ends tracking                                tracking window 461 ps at slow
+V4   Power table 1.1 mW short                     serious  Recounted block by block (README)                  staircase bench: 9.98 mW at tt, over the 9 mW row
+V5   Tail leaves saturation in track at slow, 105 minor    Tracking pair kept at 1u for the tail's headroom   regen bench at slow, 105 C: 44.9 ps with the latch
+     C                                                                                                        regenerating
 V6   Shared VBP makes the preamplifier gain       minor    Preamplifier loads on their own line VBPA          preamp bench: gain 1.15 at tt, 1.46 at slow, 0.92 at fast
      follow the latch
 V7   Converter loads the latch outputs unequally  minor    Converter input pair symmetric on both outputs     converter input capacitance not measured yet
