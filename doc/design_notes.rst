@@ -27,6 +27,8 @@ Load and current chosen by a probe
    * Wider cross pairs (5u to 8u) were slower, because their gate and drain capacitance grows faster than gm. A 2u pair was slower too. Halving the tracking pair to 0.5u saved 3 to 4 ps but leaves the tail without headroom at slow and 105 C, so it stays at 1u.
    * The converter's input is a large share of the node: removing the 3 fF load took 48 ps to 39 ps at tt and 105 C (600 mV design).
 
+   The latchcap bench (latch and converter at balance in the regeneration state, differential AC current into the outputs) gives 16.3 fF a side at tt, of which the converter's input is 2.3 fF, and gm - 1/R of 454 uS, so tau = 35.8 ps at 27 C. The node is 0.3 fF over the plan's 16 fF.
+
    The latch therefore has 3.5 kohm rppd loads, a 3u/0.13u cross pair, 1u tracking and reset devices and 4u clock switches, and vq_bias sets its tail (twenty units on VBL) so that the output carrying all of it sits 0.70 V below VDD. The tail then follows the rppd corner (180 uA at slow, 222 uA at fast, from the bias bench's replica). The row stays pending at the slow and hot corners, where the probe is above 45 ps.
 
 Subtractor

@@ -40,8 +40,8 @@ R2   Delay bench loads the clock tree with two    serious  Clock spines run the 
      slices                                                estimates in vq_flash                              bench not built yet, listed in signoff/pending with this
                                                                                                               rule
 L1   Latch load cancels over half of its gain,    serious  Load and current chosen by a probe (design notes): regen bench at both temperature ends and every corner (as
-     heavy node                                            rppd 3.5 kohm, 3u cross pair, 1u tracking and      DR4)
-                                                           reset devices
+     heavy node                                            rppd 3.5 kohm, 3u cross pair, 1u tracking and      DR4); latchcap bench: 16.3 fF a side with the converter, 0.3
+                                                           reset devices                                      fF over the plan, tt
 L2   Regen bench gives no value at slow and fast  serious  Bench runs vq_slice with vq_bias and vq_clkgen     regen bench at every corner
 L3   Alpha measured with a stand-in gate on X     minor    Alpha measured on the slice, settled error as the  alpha bench: 0.9755 (P), 0.9760 (M), settled error -3.1 mV
                                                            difference of the two sides                        (X difference against the ideal), tt
@@ -59,7 +59,9 @@ V5   Tail leaves saturation in track at slow, 105 minor    Tracking pair kept at
      C                                                                                                        regenerating
 V6   Shared VBP makes the preamplifier gain       minor    Preamplifier loads on their own line VBPA          preamp bench: gain 1.15 at tt, 1.46 at slow, 0.92 at fast
      follow the latch
-V7   Converter loads the latch outputs unequally  minor    Converter input pair symmetric on both outputs     converter input capacitance not measured yet
+V7   Converter loads the latch outputs unequally  minor    Converter input pair symmetric on both outputs     latchcap bench: the converter adds 2.3 fF to each latch
+                                                                                                              output in differential mode, tt; the two sides were not
+                                                                                                              compared one by one
 V8   Delay bench input source too slow            minor    Input through at most 15 ohm                       delay bench, not built yet
 V9   Delay bench no longer short                  minor    Faults aimed at regen and trimrange; delay counted not built yet
                                                            in CI
