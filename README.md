@@ -33,6 +33,7 @@ Every figure is from the schematic (no layout exists yet), at the typical corner
 | Staircase after a wake-up at code 0 | 8 of 16 | 16 | `signoff sim signoff/visor_quant.toml staircase_bottom --corner tt` |
 | Macro power, input toggling between the extreme codes | 9.98 mW (tt), 6.93 mW (slow), 13.8 mW (fast) | 9 mW at tt | staircase runs above |
 | Latch regeneration time constant, -40 C / 105 C | 32.2 / 39.8 ps (tt), 44.3 / 44.9 ps (slow), 30.1 / 37.1 ps (fast); at slow, -40 C the latch starts 33 mV apart, so that fit runs from 66 mV, outside the small-signal range | 45 ps | `signoff sim signoff/visor_quant.toml regen --corner tt` (and slow, fast) |
+| Latch output node with the converter, each side | 16.3 fF, of which the converter 2.3 fF; gm - 1/R 454 uS | 16 fF in the plan | `signoff sim signoff/visor_quant.toml latchcap --corner tt` |
 | Subtractor alpha on the slice, P and M sides | 0.9755, 0.9760 | 0.98 in the plan | `signoff sim signoff/visor_quant.toml alpha --corner tt` |
 | Settled X error, difference of the two sides | -3.1 mV | | same run |
 | Bias settling after a 20 ns ramp, within 2 % | 129 ns (tt), 174 ns (slow), 107 ns (fast) | | `signoff sim signoff/visor_quant.toml bias --corner tt` (and slow, fast) |
