@@ -28,8 +28,9 @@ DR9  Start-up figure passes a dead bias           serious  Timed from VDD at 98 
 DR10 Transmission gates near mid-rail at slow     serious  L of 0.3 um, sized at slow                         subtractor bench: 3.8 kohm near 0.6 V at slow
 DR11 Power-up and new forced levels need settling serious  Staircase from a supply ramp; refresh runs 25      staircase bench (refresh from 180 ns, steps from 280 ns): 16
                                                            periods before the first step                      of 16 steps at tt; subtractor bench ratio 0.832 at slow
-DR12 CI time over its aim                         minor    Whole-macro benches hold the clocks while the bias wall time printed by .ci/run
-                                                           wakes; trim runs at most 30 s (not built yet)
+DR12 CI time over its aim                         minor    Whole-macro benches hold the clocks while the bias wall time printed by .ci/run: 916 s on 8 cores for a clean
+                                                           wakes; trim runs at most 30 s (not built yet)      clone, of which the three staircase runs take about 15
+                                                                                                              minutes each
 DR13 Search has no fail flag and reads unknown D  minor    Out-of-range flag, X on D is a failure             logic bench, not built yet
      as 0
 DR14 Tap numbering is ambiguous                   minor    A row's tap is the slice index; slice i takes tap  vq_flash wiring (slice i on utap i+1 and dtap i+1)
