@@ -93,7 +93,10 @@ meas tran vbn_early_v find v(xflash.vbn) at=$&tearly
 meas tran vbn_v find v(xflash.vbn) at=tsteps
 
 * every line 100 ps before the last rising edge of each step
+* A failed meas keeps its old value, so each sample is cleared first and a
+* missing one voids the count.
 let ok = 0
+let missing = 0
 let k = 0
 while k < 16
   let t = tsteps + (k+1)*tstep - 0.1n
@@ -101,7 +104,9 @@ while k < 16
   let bubble = 0
   let prev = 1
   foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let dsample = -1
     meas tran dsample find v(d$n) at=$&t
+    let missing = missing + (dsample lt -0.5)
     let bit = dsample gt vddval/2
     let ones = ones + bit
     let bubble = bubble + (bit gt prev)
@@ -120,6 +125,10 @@ meas tran ivdd avg i(vvdd) from=$&tp0 to=$&tp1
 meas tran irefp avg i(vrefp) from=$&tp0 to=$&tp1
 meas tran irefn avg i(vrefn) from=$&tp0 to=$&tp1
 let power = -(vddval*ivdd + 0.9*irefp + 0.3*irefn)*1e3
+if missing > 0
+  let ok = -1
+end
+echo "missing_samples = $&missing"
 echo "steps_ok = $&ok"
 echo "power_mw = $&power"
 .endc
