@@ -82,6 +82,9 @@ Wide single-finger PMOS drivers lose drive
 Tracking started after the next rising edge at slow
    At slow LCKB rose 515 ps after CLK fell, so the latch never tracked. The NOR's series pull-up and the CKD inverter were too weak for about 20 fF on LCKB. With 4u pull-ups and a 1u/2u CKD inverter tracking starts 286 ps after CLK falls at slow (192 ps at tt) and lasts 461 ps a period (478 ps at tt). The start is still later than the 150 ps aimed for, and LCKB falls 30 to 50 ps after LCK rises, so both switches conduct briefly.
 
+Smaller clock blocks slow the latch at slow
+   To bring the macro under 9 mW, the CLK splitter, spine drivers, PH buffers and local gates were resized for a fan-out near 4 (input inverter 6u/12u, spine drivers 12u/24u, local inverters 0.5u/1u, NOR pull-ups 2.5u). The clock bench gave 2205 uA for vq_clkgen and the fifteen vq_clklocal at tt against 2830 uA (about 0.75 mW less), with every timing figure kept (tracking window 471 ps and CLK to LCK 201 ps at slow). The regen bench then missed at slow (45.9 ps at -40 C, 45.3 ps at 105 C, against 44.3 and 44.9 ps), because the slower LCK edge delays the regeneration switch, and the saving alone would not have met the power row (about 9.2 mW estimated). The change was not kept. About 1.2 mA of the clock current is set by the loads (phase lines, spine wire, local outputs) rather than the gates.
+
 Reset pulse too long
    Three inverters gave 200 ps. One inverter at L 0.3 um gives 71 ps at tt.
 
