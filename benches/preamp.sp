@@ -12,7 +12,7 @@ ibn vdd vbn 10u
 xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibpa vbpa vss 10u
 xmbpa vbpa vbpa vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibt vdd vbt 1.6u
+ibt vdd vbt 0.82u
 xmbt vbt vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * differential input about VCMX through 100 ohm, 2 LSB step across the mid-code threshold

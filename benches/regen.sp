@@ -1,7 +1,8 @@
 vq_slice regeneration time constant, with vq_bias and vq_clkgen
 * Slice 7 (threshold 0) with its trim code at 8, which moves the threshold by
-* half a step (about +4 mV). The input sits 0.5 mV past that, so the latch
-* starts regeneration from a small imbalance and the fit stays small-signal.
+* half a step (about +4 mV). The input sits 0.5 mV past that. The slice's own
+* offset still varies by corner, so the latch can start tens of mV apart (33 mV
+* at slow, -40 C), and the fit window then moves up with it.
 .param vin_offset=4.5m
 .param tramp=20n tph=180n tclk=260n
 * The bias wakes with the clocks held low, as in the staircase bench.

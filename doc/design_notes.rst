@@ -56,7 +56,7 @@ Bias too slow to wake
    After a 20 ns supply ramp the lines took 235 ns (VBN), 546 ns (VBL) and 286 ns (VCMX) at tt, and VBT had not settled after 1.5 us, because small currents slewed large capacitors: VBT carries 225 trim-unit gates (about 3.5 pF) fed by 1.6 uA, VBL carries 300 tail gates fed by a 10 uA amplifier, and the constant-gm core's positive feedback loop held the 9 pF VBN line. The core now runs on its own diode node, a 40 uA branch drives VBN, VBT is fed by fifteen 1.6 uA sources into thirty diode units (still 0.8 uA a unit), the swing amplifier's tail is 30 uA, and the loop capacitors are smaller. Every line settles within 2 % in 129 ns at tt, 174 ns at slow and 107 ns at fast (bias bench), with phase margins of 66 to 68 degrees (swing loop) and 77 degrees (trim loop) from hand AC probes with the column's loads. The supply current rose to 255 uA at tt.
 
 Trim unit current and VCMX
-   With 1.6 uA trim units the preamplifier's step was 15 mV, because its pair gives 0.22 mS, not 0.4 mS. A second VBT diode unit halves the unit to 0.8 uA (0.82 uA in the bias bench at tt). VCMX at 0.65 V left the preamplifier's tail node at 0.19 V (0.10 V at slow), so the tail lost current. VCMX now comes from 9/12 of the reference divider (0.78 V at tt).
+   With 1.6 uA trim units the preamplifier's step was 15 mV, because its pair gives 0.22 mS, not 0.4 mS. A second VBT diode unit halves the unit to 0.8 uA (0.82 uA in the bias bench at tt). VCMX at 0.65 V left the preamplifier's tail node at 0.19 V (0.10 V at slow), so the tail lost current. VCMX now comes from 9/12 of the reference divider (0.78 V at tt). With 0.82 uA units the preamp bench gives a 7.96 mV step and a range of +-60.4 mV at tt.
 
 Preamplifier and trim DAC
 -------------------------

@@ -59,12 +59,13 @@ V4   Power table 1.1 mW short                     serious  Recounted block by bl
 V5   Tail leaves saturation in track at slow, 105 minor    Tracking pair kept at 1u for the tail's headroom   regen bench at slow, 105 C: 44.9 ps with the latch
      C                                                                                                        regenerating
 V6   Shared VBP makes the preamplifier gain       minor    Preamplifier loads on their own line VBPA          preamp bench: gain 1.15 at tt, 1.46 at slow, 0.92 at fast
-     follow the latch
+     follow the latch                                                                                         with 1.6 uA trim units; 1.19 at tt with 0.82 uA
 V7   Converter loads the latch outputs unequally  minor    Converter input pair symmetric on both outputs     latchcap bench: the converter adds 2.3 fF to each latch
                                                                                                               output in differential mode, tt; the two sides were not
                                                                                                               compared one by one
 V8   Delay bench input source too slow            minor    Input through at most 15 ohm                       delay bench, not built yet
 V9   Delay bench no longer short                  minor    Faults aimed at regen and trimrange; delay counted not built yet
                                                            in CI
-V10  Trim unit formula off by four                minor    step x gm / 2; unit 0.8 uA for 0.22 mS             preamp bench: 15.1 mV at 1.6 uA; bias bench 0.82 uA
+V10  Trim unit formula off by four                minor    step x gm / 2; unit 0.8 uA for 0.22 mS             preamp bench: 15.1 mV a step at 1.6 uA units, 7.96 mV at
+                                                                                                              0.82 uA (tt); bias bench 0.82 uA
 ==== ============================================ ======== ================================================== ============================================================

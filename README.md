@@ -38,8 +38,8 @@ Every figure is from the schematic (no layout exists yet), at the typical corner
 | Settled X error, difference of the two sides | -3.1 mV | | same run |
 | Bias settling after a 20 ns ramp, within 2 % | 129 ns (tt), 174 ns (slow), 107 ns (fast) | | `signoff sim signoff/visor_quant.toml bias --corner tt` (and slow, fast) |
 | Replica swing at full tail current | 699 mV (tt), 687 mV (slow), 714 mV (fast) | 700 mV design | same runs |
-| Preamplifier gain, input capacitance | 1.15, 5.5 fF | | `signoff sim signoff/visor_quant.toml preamp --corner tt` |
-| Trim step with 1.6 uA units | 15.1 mV (the units are now 0.82 uA, about 7.7 mV by scaling) | | same run |
+| Preamplifier gain, input capacitance, settling of a 2 LSB step to 1 % | 1.19, 5.2 fF, 424 ps (bench bias lines from ideal currents, input common mode 0.65 V) | | `signoff sim signoff/visor_quant.toml preamp --corner tt` |
+| Trim step and range with 0.82 uA units | 7.96 mV, +-60.4 mV | 50 mV range at slow (not measured there yet) | same run |
 | CLK to D, 5 mV at the latch input | 525 ps (tt), 730 ps (slow) | 400 ps (worst corner) | `signoff sim signoff/visor_quant.toml clkgen --corner tt` (and slow) |
 | Latch tracking window a period | 478 ps (tt), 461 ps (slow) | | same runs |
 
