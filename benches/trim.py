@@ -1,0 +1,39 @@
+"""Trim bench: search one slice's code at 27 C and 1.2 V, hold it at the corner."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from visorq.trim import deck, parse_log  # noqa: E402
+
+
+def main():
+    env = os.environ
+    tap = float(env["SIGNOFF_TAP"])
+    if tap != int(tap):
+        sys.exit(f"tap {tap} is not a slice index")
+    slice_index = int(tap)
+    vdd = float(env["SIGNOFF_VDD"])
+    temp = float(env["SIGNOFF_TEMP"])
+    folder = Path(env["SIGNOFF_DIR"])
+
+    text = deck(slice_index, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, temp)
+    (folder / "trim.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "trim.log").write_text(log)
+    if run.returncode != 0 or "Error" in log or "aborted" in log:
+        sys.exit(f"ngspice failed, see {folder / 'trim.log'}")
+
+    result = parse_log(log, slice_index, vdd)
+    for line in log.splitlines():
+        if line.startswith("trace "):
+            print(line)
+    for name, value in result.figures().items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,324 @@
+"""Trim search and held-threshold run of one slice, in one ngspice session.
+
+The search follows the production procedure: the input is forced to the
+slice's ideal threshold plus half a nominal step, and the code is set from
+the MSB, keeping a bit when D reads 1 in a majority of three reads. The code
+is then held at the corner's supply and temperature, and the threshold is
+found by bisection at that code and at its neighbour toward the ideal level.
+"""
+
+from dataclasses import dataclass, field
+
+from visorq.threshold import ideal_threshold, threshold
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+NOMINAL_STEP = 0.008
+READS = 3
+
+# CLK rises at FIRST_EDGE + k ns; D is read READ_AFTER after an edge, and the
+# run stops 100 ps later, just after the next edge, to change code or level.
+FIRST_EDGE = 0.5e-9
+READ_AFTER = 0.95e-9
+STOP_AFTER = 1.05e-9
+
+HELD_TESTS = 8
+HELD_WINDOW = 0.048
+NEIGHBOUR_TESTS = 6
+NEIGHBOUR_WINDOW = 0.008
+
+
+def majority(reads):
+    """1 when most reads are 1."""
+    if len(reads) != READS or any(r not in (0, 1) for r in reads):
+        raise ValueError(f"expected {READS} reads of 0 or 1, got {reads!r}")
+    return int(sum(reads) * 2 > len(reads))
+
+
+def search_code(reads_by_bit):
+    """Code from the MSB-first search, given the reads of each trial (bit 3 first)."""
+    if len(reads_by_bit) != 4:
+        raise ValueError("the search has four trials")
+    code = 0
+    for bit, reads in zip((3, 2, 1, 0), reads_by_bit):
+        if majority(reads):
+            code += 1 << bit
+    return code
+
+
+def neighbour_code(code, error):
+    """The code next to the held one on the side of the ideal threshold."""
+    if error < 0:
+        return code + 1 if code < 15 else code - 1
+    return code - 1 if code > 0 else code + 1
+
+
+@dataclass
+class TrimResult:
+    slice_index: int
+    reads_by_bit: list
+    code: int
+    held: list = field(default_factory=list)
+    neighbour_code: int = -1
+    neighbour: list = field(default_factory=list)
+
+    def figures(self):
+        """Figures in mV: error at the held code, pre-trim offset, step and gap to the best code."""
+        if search_code(self.reads_by_bit) != self.code:
+            raise ValueError(f"the run held code {self.code}, but its reads give {search_code(self.reads_by_bit)}")
+        ideal = ideal_threshold(self.slice_index)
+        held, held_half = threshold(*zip(*self.held))
+        near, near_half = threshold(*zip(*self.neighbour))
+        if abs(self.neighbour_code - self.code) != 1:
+            raise ValueError("the neighbour code is not next to the held code")
+        step = (near - held) / (self.neighbour_code - self.code)
+        if step <= 0:
+            raise ValueError(f"a higher code lowered the threshold ({step * 1e3:.3f} mV a code)")
+        error = held - ideal
+        offset = error - (self.code - 7.5) * step
+        best = min(abs(error + (code - self.code) * step) for code in range(16))
+        return {
+            "trim_code": self.code,
+            "threshold_error_mv": abs(error) * 1e3,
+            "threshold_signed_mv": error * 1e3,
+            "offset_mv": offset * 1e3,
+            "step_mv": step * 1e3,
+            "gap_mv": (abs(error) - best) * 1e3,
+            "resolution_mv": max(held_half, near_half) * 1e3,
+        }
+
+
+def parse_log(text, slice_index, vdd):
+    """TrimResult from the 'trace' lines that the deck echoes; anything missing or garbled raises.
+
+    Reads of D are voltages. The search runs at 1.2 V and the bisections at
+    the corner's vdd; a read between 20 % and 80 % of the supply is an
+    unsettled output and raises.
+    """
+    reads = {}
+    code = None
+    neighbour = None
+    held, near = [], []
+    for line in text.splitlines():
+        if not line.startswith("trace "):
+            continue
+        words = line.split()
+        try:
+            kind = words[1]
+            if kind == "search":
+                reads[int(words[2])] = [_digital(w, TRIM_VDD) for w in words[3:]]
+            elif kind == "code":
+                code = int(float(words[2]))
+            elif kind == "neighbour_code":
+                neighbour = int(float(words[2]))
+            elif kind == "preset":
+                pass
+            elif kind in ("held", "neighbour"):
+                point = (float(words[2]), _digital(words[3], vdd))
+                (held if kind == "held" else near).append(point)
+            else:
+                raise ValueError
+            if kind in ("code", "neighbour_code", "held", "neighbour") and len(words) != {"held": 4, "neighbour": 4}.get(kind, 3):
+                raise ValueError
+        except (IndexError, ValueError):
+            raise ValueError(f"garbled line: {line!r}") from None
+    if sorted(reads) != [0, 1, 2, 3] or code is None or neighbour is None:
+        raise ValueError("the run did not finish its search")
+    if len(held) != HELD_TESTS or len(near) != NEIGHBOUR_TESTS:
+        raise ValueError("the run did not finish its bisections")
+    return TrimResult(slice_index, [reads[b] for b in (3, 2, 1, 0)], code, held, neighbour, near)
+
+
+def _digital(word, vdd):
+    value = float(word) / vdd
+    if value < 0.2:
+        return 0
+    if value > 0.8:
+        return 1
+    raise ValueError
+
+
+def deck(slice_index, header, netlist, vdd, temp):
+    """The ngspice deck: search at 27 C and 1.2 V, then the held code at the corner."""
+    i = slice_index
+    ideal = ideal_threshold(i)
+    force = ideal + NOMINAL_STEP / 2
+    lines = [
+        f"vq_slice {i} trim search and held threshold",
+        f".include {header}",
+        f".include {netlist}",
+        f".param force={force:.6g} level={force:.6g}",
+        ".param xpre_p=0.78 xpre_m=0.78",
+        ".param c0=0 c1=0 c2=0 c3=1",
+        "",
+        "* supplies and references through 5 ohm",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vrefp refp_src 0 0.9",
+        "vrefn refn_src 0 0.3",
+        "rrefp refp_src vrefp 5",
+        "rrefn refn_src vrefn 5",
+        "",
+        "* both ladder strings; the slice holds segment i of each",
+    ]
+    for j in range(16):
+        if j == i:
+            continue
+        lines.append(f"xlu{j} {_up(j)} {_up(j + 1)} vss vq_ladder")
+        lines.append(f"xld{j} {_down(j)} {_down(j + 1)} vss vq_ladder")
+    lines += [
+        "",
+        "* clocks, 30 ps edges through 50 ohm; PH1 comes first so that the",
+        "* bucket is charged before it first meets the coupling capacitor",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 30p 30p 470p 1n)",
+        f"vph1 ph1_src 0 pulse(0 {{vdd}} {FIRST_EDGE + 0.35e-9:.4g} 30p 30p 1.84n 4n)",
+        f"vph2 ph2_src 0 pulse(0 {{vdd}} {FIRST_EDGE + 2.35e-9:.4g} 30p 30p 1.84n 4n)",
+        "rclk clk_src clk 50",
+        "rph1 ph1_src ph1 50",
+        "rph2 ph2_src ph2 50",
+        "xclk clk ph1 ph2 clkt clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen",
+        "",
+        "* the other fourteen slices on the spines",
+        "cclkt clkt 0 200f",
+        "cclkc clkc 0 200f",
+        "",
+        "* differential input through 25 ohm a side",
+        "vlevel level_src 0 dc {level}",
+        "rlevel level_src level 1k",
+        "clevel level 0 10f",
+        "bvinp vinp_src 0 v='0.6+v(level)/2'",
+        "bvinm vinm_src 0 v='0.6-v(level)/2'",
+        "rinp vinp_src vinp 25",
+        "rinm vinm_src vinm 25",
+        "",
+        "* trim code",
+        "vt0 t0 0 dc {c0*vdd}",
+        "vt1 t1 0 dc {c1*vdd}",
+        "vt2 t2 0 dc {c2*vdd}",
+        "vt3 t3 0 dc {c3*vdd}",
+        "",
+        "xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias",
+        f"xdut vinp vinm {_up(i)} {_up(i + 1)} {_down(i)} {_down(i + 1)} t0 t1 t2 t3",
+        "+ clkt clkc ph1t ph1c ph2t ph2c vbn vbpa vbl vbt vcmx d vdd vss vq_slice",
+        "cd d 0 20f",
+        "",
+        "* coupling capacitors preset to their converged charge",
+        ".ic v(xdut.xp)={xpre_p} v(xdut.xm)={xpre_m}",
+        f".save v(d) v(vinp) v(vinm) v(vcmx) v({_up(i + 1)}) v({_down(i + 1)})",
+        "",
+        ".control",
+    ]
+    lines += _preset(TRIM_VDD, TRIM_TEMP, i)
+    lines += _search(TRIM_VDD)
+    lines += [
+        "",
+        "* hold the code at the corner",
+        f"alterparam vdd={vdd:.6g}",
+        f"alterparam level={ideal:.6g}",
+        "alterparam c3=$&k3",
+        "alterparam c2=$&k2",
+        "alterparam c1=$&k1",
+        "alterparam c0=$&k0",
+    ]
+    lines += _preset(vdd, temp, i)
+    lines += _bisect(vdd, ideal)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _up(k):
+    return "vrefn" if k == 0 else "vrefp" if k == 16 else f"u{k}"
+
+
+def _down(k):
+    return "vrefp" if k == 0 else "vrefn" if k == 16 else f"w{k}"
+
+
+def _preset(vdd, temp, i):
+    return [
+        "",
+        "* operating point, then preset X to VIN - TAP + VCMX on each side",
+        f"alterparam vdd={vdd:.6g}",
+        "reset",
+        f"option temp={temp:.6g}",
+        "tran 10p 20p",
+        f"let xp = v(vinp)[0] - v({_up(i + 1)})[0] + v(vcmx)[0]",
+        f"let xm = v(vinm)[0] - v({_down(i + 1)})[0] + v(vcmx)[0]",
+        "let vcmx0 = v(vcmx)[0]",
+        "echo \"trace preset $&vcmx0 $&xp $&xm\"",
+        "alterparam xpre_p=$&xp",
+        "alterparam xpre_m=$&xm",
+        "reset",
+        f"option temp={temp:.6g}",
+    ]
+
+
+def _search(vdd):
+    lines = ["", "* search, MSB first, three reads a trial"]
+    stops = [FIRST_EDGE + (4 * k + 4) * 1e-9 + STOP_AFTER for k in range(4)]
+    lines += [f"stop when time = {t:.6g}" for t in stops[:-1]]
+    lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}",
+              "let k3 = 1", "let k2 = 0", "let k1 = 0", "let k0 = 0"]
+    for k, bit in enumerate((3, 2, 1, 0)):
+        edges = [FIRST_EDGE + (4 * k + 2 + n) * 1e-9 for n in range(READS)]
+        names = []
+        for n, edge in enumerate(edges):
+            name = f"r{bit}{n}"
+            names.append(name)
+            lines.append(f"meas tran {name} find v(d) at={edge + READ_AFTER:.6g}")
+        lines.append(f"echo \"trace search {bit} " + " ".join(f"$&{n}" for n in names) + "\"")
+        lines.append("let ones = " + " + ".join(f"({n} gt {vdd / 2:.6g})" for n in names))
+        lines += ["if ones lt 2", f"  let k{bit} = 0", f"  alter vt{bit} dc = 0", "end"]
+        if bit > 0:
+            lines += [f"let k{bit - 1} = 1", f"alter vt{bit - 1} dc = {vdd:.6g}", "resume"]
+    lines.append("let code = 8*k3 + 4*k2 + 2*k1 + k0")
+    lines.append("echo \"trace code $&code\"")
+    lines.append("set held_code = \"$&code\"")
+    return lines
+
+
+def _bisect(vdd, ideal):
+    tests = HELD_TESTS + NEIGHBOUR_TESTS
+    stops = [FIRST_EDGE + (2 * j + 2) * 1e-9 + STOP_AFTER for j in range(tests)]
+    lines = ["", "* bisection at the held code, then at its neighbour", "delete all"]
+    lines += [f"stop when time = {t:.6g}" for t in stops[:-1]]
+    lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}",
+              f"let low = {ideal - HELD_WINDOW:.6g}", f"let high = {ideal + HELD_WINDOW:.6g}",
+              f"let probe = {ideal:.6g}", "let code = $held_code"]
+    for j in range(tests):
+        read = FIRST_EDGE + (2 * j + 2) * 1e-9 + READ_AFTER
+        kind = "held" if j < HELD_TESTS else "neighbour"
+        lines += [f"meas tran q{j} find v(d) at={read:.6g}",
+                  f"echo \"trace {kind} $&probe $&q{j}\"",
+                  f"if q{j} gt {vdd / 2:.6g}", "  let high = probe", "else", "  let low = probe", "end",
+                  "let probe = (low + high)/2"]
+        if j == HELD_TESTS - 1:
+            lines += _to_neighbour(vdd, ideal)
+        if j < tests - 1:
+            lines += ["alter vlevel dc = $&probe", "resume"]
+    return lines
+
+
+def _to_neighbour(vdd, ideal):
+    return [
+        "",
+        "* neighbour code toward the ideal threshold",
+        "let held = probe",
+        f"let error = held - {ideal:.6g}",
+        "let ncode = code + 1",
+        "if error gt 0", "  let ncode = code - 1", "end",
+        "if ncode gt 15", "  let ncode = 14", "end",
+        "if ncode lt 0", "  let ncode = 1", "end",
+        "echo \"trace neighbour_code $&ncode\"",
+        "let n3 = floor(ncode/8)",
+        "let n2 = floor((ncode - 8*n3)/4)",
+        "let n1 = floor((ncode - 8*n3 - 4*n2)/2)",
+        "let n0 = ncode - 8*n3 - 4*n2 - 2*n1",
+    ] + [f"let v{b} = n{b}*{vdd:.6g}" for b in range(4)] + [
+        f"alter vt{b} dc = $&v{b}" for b in range(4)] + [
+        "let nstep = " + f"{NOMINAL_STEP:.6g}*(ncode - code)",
+        f"let low = held + nstep - {NEIGHBOUR_WINDOW:.6g}",
+        f"let high = held + nstep + {NEIGHBOUR_WINDOW:.6g}",
+        "let probe = held + nstep",
+        "",
+    ]
