@@ -58,24 +58,13 @@ bdiff diff 0 v='abs(v(xdut.lp)-v(xdut.lm))'
 .control
 tran 20p 287n
 
-* Fit from 10 mV to 60 mV of output difference, or from twice the starting
-* imbalance where the input lands farther from the threshold at a corner.
+* The fit itself runs in benches/regen_fit.py on the recorded difference.
 meas tran start_v find v(diff) at=285.05n
-let low = 10m
-if start_v > 5m
-  let low = 2*start_v
-end
-let high = 6*low
-meas tran t_low when v(diff)=$&low rise=1 td=285.05n
-meas tran t_high when v(diff)=$&high rise=1 td=285.05n
 meas tran swing_v find v(diff) at=285.45n
-let tau_ps = (t_high - t_low)/ln(6)*1e12
 let start_mv = start_v*1000
-let fit_low_mv = low*1000
 let swing_mv = swing_v*1000
-echo "tau_ps = $&tau_ps"
 echo "start_mv = $&start_mv"
-echo "fit_low_mv = $&fit_low_mv"
 echo "swing_mv = $&swing_mv"
+wrdata regen_diff.txt v(diff)
 .endc
 .end

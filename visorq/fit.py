@@ -45,3 +45,40 @@ def _slope(points):
     if spread == 0:
         raise ValueError("samples share one time")
     return sum((t - mean_t) * (y - mean_y) for t, y in points) / spread
+
+
+def fit_window(start, floor=10e-3, ratio=6):
+    """Fit levels: from 10 mV, or from twice the starting imbalance when that is larger, up by a factor of 6."""
+    low = max(floor, 2 * abs(start))
+    return low, ratio * low
+
+
+def read_trace(text):
+    """Times and values from ngspice wrdata output of one vector; a malformed line raises."""
+    times, values = [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise ValueError(f"line {number}: expected time and value, got {line!r}")
+        time, value = float(words[0]), float(words[1])
+        if times and time < times[-1]:
+            raise ValueError(f"line {number}: time runs backwards")
+        times.append(time)
+        values.append(value)
+    if len(times) < 3:
+        raise ValueError("the trace holds fewer than three samples")
+    return times, values
+
+
+def value_at(times, values, when):
+    """Linear interpolation; a time outside the trace raises."""
+    if not times[0] <= when <= times[-1]:
+        raise ValueError(f"{when} s lies outside the trace")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], values[index]
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+    return values[-1]

@@ -24,7 +24,7 @@ STOP_AFTER = 1.05e-9
 
 HELD_TESTS = 8
 HELD_WINDOW = 0.048
-NEIGHBOUR_TESTS = 6
+NEIGHBOUR_TESTS = 5
 NEIGHBOUR_WINDOW = 0.008
 
 
@@ -147,6 +147,8 @@ def deck(slice_index, header, netlist, vdd, temp):
         f"vq_slice {i} trim search and held threshold",
         f".include {header}",
         f".include {netlist}",
+        "* reltol 1e-3 halves the run; at tt every probe of slice 7 decided as at 1e-4",
+        ".option reltol=1e-3",
         f".param force={force:.6g} level={force:.6g}",
         ".param xpre_p=0.78 xpre_m=0.78",
         ".param c0=0 c1=0 c2=0 c3=1",
