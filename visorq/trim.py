@@ -4,7 +4,7 @@ The search follows the production procedure: the input is forced to the
 slice's ideal threshold plus half a nominal step, and the code is set from
 the MSB, keeping a bit when D reads 1 in a majority of three reads. The code
 is then held at the corner's supply and temperature, and the threshold is
-found by bisection at that code and at its neighbour toward the ideal level.
+found at that code and at its neighbour toward the ideal level.
 """
 
 from dataclasses import dataclass, field
@@ -23,9 +23,8 @@ READ_AFTER = 0.95e-9
 STOP_AFTER = 1.05e-9
 
 HELD_TESTS = 8
-HELD_WINDOW = 0.048
 NEIGHBOUR_TESTS = 5
-NEIGHBOUR_WINDOW = 0.008
+FIRST_REACH = 0.001
 
 
 def majority(reads):
@@ -282,18 +281,20 @@ def _search(vdd):
 def _bisect(vdd, ideal):
     tests = HELD_TESTS + NEIGHBOUR_TESTS
     stops = [FIRST_EDGE + (2 * j + 2) * 1e-9 + STOP_AFTER for j in range(tests)]
-    lines = ["", "* bisection at the held code, then at its neighbour", "delete all"]
+    lines = ["", "* threshold at the held code, then at its neighbour", "delete all"]
     lines += [f"stop when time = {t:.6g}" for t in stops[:-1]]
-    lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}",
-              f"let low = {ideal - HELD_WINDOW:.6g}", f"let high = {ideal + HELD_WINDOW:.6g}",
-              f"let probe = {ideal:.6g}", "let code = $held_code"]
+    lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}", "let code = $held_code"]
+    lines += _start_probe(f"{ideal:.6g}")
     for j in range(tests):
         read = FIRST_EDGE + (2 * j + 2) * 1e-9 + READ_AFTER
         kind = "held" if j < HELD_TESTS else "neighbour"
         lines += [f"meas tran q{j} find v(d) at={read:.6g}",
                   f"echo \"trace {kind} $&probe $&q{j}\"",
-                  f"if q{j} gt {vdd / 2:.6g}", "  let high = probe", "else", "  let low = probe", "end",
-                  "let probe = (low + high)/2"]
+                  f"if q{j} gt {vdd / 2:.6g}", "  let high = probe", "  let hashigh = 1",
+                  "else", "  let low = probe", "  let haslow = 1", "end",
+                  "if haslow + hashigh gt 1", "  let probe = (low + high)/2", "else",
+                  "  if hashigh gt 0", "    let probe = high - reach", "  else",
+                  "    let probe = low + reach", "  end", "  let reach = 2*reach", "end"]
         if j == HELD_TESTS - 1:
             lines += _to_neighbour(vdd, ideal)
         if j < tests - 1:
@@ -301,11 +302,19 @@ def _bisect(vdd, ideal):
     return lines
 
 
+def _start_probe(level):
+    # Probes widen from the expected level by doubling steps until both
+    # answers are seen, then halve the bracket. Keeping the input near the
+    # threshold matters: a large excursion leaves (1 - alpha) of itself on the
+    # coupling capacitor, and the refresh removes only a fifth of that a period.
+    return ["let haslow = 0", "let hashigh = 0", f"let reach = {FIRST_REACH:.6g}", f"let probe = {level}"]
+
+
 def _to_neighbour(vdd, ideal):
     return [
         "",
         "* neighbour code toward the ideal threshold",
-        "let held = probe",
+        "let held = (low + high)/2",
         f"let error = held - {ideal:.6g}",
         "let ncode = code + 1",
         "if error gt 0", "  let ncode = code - 1", "end",
@@ -318,9 +327,5 @@ def _to_neighbour(vdd, ideal):
         "let n0 = ncode - 8*n3 - 4*n2 - 2*n1",
     ] + [f"let v{b} = n{b}*{vdd:.6g}" for b in range(4)] + [
         f"alter vt{b} dc = $&v{b}" for b in range(4)] + [
-        "let nstep = " + f"{NOMINAL_STEP:.6g}*(ncode - code)",
-        f"let low = held + nstep - {NEIGHBOUR_WINDOW:.6g}",
-        f"let high = held + nstep + {NEIGHBOUR_WINDOW:.6g}",
-        "let probe = held + nstep",
-        "",
-    ]
+        f"let nstep = {NOMINAL_STEP:.6g}*(ncode - code)",
+    ] + _start_probe("held + nstep") + [""]
