@@ -3,6 +3,9 @@ vq_slice tracking gain of the subtractor with the real preamplifier on X
 * sources. The input sits 20 mV above the threshold through thirty refreshes,
 * then both sides step by 100 mV while PH1 is high, when X is isolated.
 .param vcmx=0.78 tstep=122.5n
+* The floating bucket and X nodes defeat gmin stepping at slow, -40 C; a
+* 1 Tohm shunt on every node lets the operating point converge.
+.option rshunt=1e12
 
 * supply
 vvdd vdd 0 {vdd}

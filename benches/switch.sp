@@ -1,0 +1,201 @@
+vq_subtractor transmission gate resistance and the residual it leaves at 20 MHz
+* Measured here: the on-resistance of the four gates on the real cell (DC
+* sweep), Cb from a lone 9.1 x 9.1 um cap_cmim under a ramp, alpha from the
+* pair's hold phase, and the pair's X error and gate drops at the end of each
+* PH2 under a full-scale 20 MHz sine. Taken as given: f, A and the estimate
+* residual = R x Cb x (1 - alpha) x 2 pi f A.
+.param vcmx=0.78 ftone=20meg amplitude=0.3
+
+* supply
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* DC sweep driver
+* One source sets every common level, mapped onto each gate's range: input and
+* tap 0.25 to 0.95 V, VCMX side VCMX +- 0.1 V, X side VCMX +- 0.3 V (X swings
+* with VIN - TAP during PH2, by the full single-ended amplitude at slice 7).
+vsweep sweep 0 0
+bcmin cmin 0 v='0.25 + 0.7 * v(sweep)'
+bcmv cmv 0 v='vcmx - 0.1 + 0.2 * v(sweep)'
+bcmx cmx 0 v='vcmx - 0.3 + 0.6 * v(sweep)'
+
+* input and tap gates in series, both phases on, 10 mV across the pair
+vinhi vin_a cmin 5m
+vtaplo cmin tap_a 5m
+vcmx_a vcmx_ain 0 {vcmx}
+xin vin_a tap_a vcmx_ain x_a vdd 0 vdd 0 vdd vss vq_subtractor
+
+* VCMX and X gates in series, one instance for each range
+vcmvhi vcmx_v cmv 5m
+vxvlo cmv x_v 5m
+vin_v vin_vin 0 0.6
+xvc vin_vin vin_vin vcmx_v x_v vdd 0 vdd 0 vdd vss vq_subtractor
+vcmxhi vcmx_x cmx 5m
+vxxlo cmx x_x 5m
+vin_x vin_xin 0 0.6
+xxs vin_xin vin_xin vcmx_x x_x vdd 0 vdd 0 vdd vss vq_subtractor
+
+* Cb alone, ramped at 10 mV/ns
+xcbref cbtop 0 cap_cmim w=9.1e-6 l=9.1e-6 m=1
+vcbref cbtop 0 pwl(0 0 100n 1)
+
+* transient: one subtractor pair of slice 7
+vtapp tapp 0 0.6
+vtapm tapm 0 0.6
+vvcmx vcmx_src 0 {vcmx}
+rvcmx vcmx_src vcmx 100
+
+* preamplifier bias from diode-connected units
+ibn vdd vbn 10u
+xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+ibpa vbpa vss 10u
+xmbpa vbpa vbpa vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* refresh phases, 30 ps edges through 50 ohm
+vph1 ph1_src 0 pulse(0 {vdd} 2.35n 30p 30p 1.84n 4n)
+vph1b ph1b_src 0 pulse({vdd} 0 2.35n 30p 30p 1.84n 4n)
+vph2 ph2_src 0 pulse(0 {vdd} 0.35n 30p 30p 1.84n 4n)
+vph2b ph2b_src 0 pulse({vdd} 0 0.35n 30p 30p 1.84n 4n)
+rph1 ph1_src ph1 50
+rph1b ph1b_src ph1b 50
+rph2 ph2_src ph2 50
+rph2b ph2b_src ph2b 50
+
+* full-scale tone through 25 ohm
+* The phase puts a rising zero crossing, the steepest point, at the PH2 end at 62.2 ns.
+vinp inp_src 0 sin(0.6 {amplitude} {ftone} 0 0 -87.84)
+vinm inm_src 0 sin(0.6 {-amplitude} {ftone} 0 0 -87.84)
+rinp inp_src vinp 25
+rinm inm_src vinm 25
+
+xsp vinp tapp vcmx xp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsm vinm tapm vcmx xm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xpre xp xm pp pm vbn vbpa vdd vss vq_preamp
+* latch and trim DAC inputs
+cpp pp 0 10f
+cpm pm 0 10f
+
+* Cc preset to its settled charge, X = VIN - TAP + VCMX at t = 0
+.ic v(xp)=0.4802 v(xm)=1.0798
+
+* With both phases low at t = 0 the bucket and X nodes float, and at -40 C the
+* operating point fails gmin stepping. A 10 pA/V shunt on every node gives them
+* a DC solution and moves X by under 0.1 mV over a hold.
+.option rshunt=1e11
+
+.control
+set noaskquit
+
+dc vsweep 0 1 0.01
+let current_in = -i(vinhi)
+let current_vc = -i(vcmvhi)
+let current_x = -i(vcmxhi)
+let r_input = (v(vin_a) - v(xin.a)) / current_in
+let r_tap = (v(xin.a) - v(tap_a)) / current_in
+let r_vcmx = (v(vcmx_v) - v(xvc.b)) / current_vc
+let r_x = (v(xxs.b) - v(x_x)) / current_x
+let ron_input_kohm = vecmax(r_input) / 1000
+let ron_tap_kohm = vecmax(r_tap) / 1000
+let ron_vcmx_kohm = vecmax(r_vcmx) / 1000
+let ron_x_kohm = vecmax(r_x) / 1000
+let ron_max_kohm = ron_input_kohm
+if ron_tap_kohm > ron_max_kohm
+  let ron_max_kohm = ron_tap_kohm
+end
+if ron_vcmx_kohm > ron_max_kohm
+  let ron_max_kohm = ron_vcmx_kohm
+end
+if ron_x_kohm > ron_max_kohm
+  let ron_max_kohm = ron_x_kohm
+end
+* level at each maximum
+let ron_input_at_v = vecmax((r_input ge vecmax(r_input)) * v(cmin))
+let ron_tap_at_v = vecmax((r_tap ge vecmax(r_tap)) * v(cmin))
+let ron_x_at_v = vecmax((r_x ge vecmax(r_x)) * v(cmx))
+echo ron_input_kohm = $&ron_input_kohm
+echo ron_tap_kohm = $&ron_tap_kohm
+echo ron_vcmx_kohm = $&ron_vcmx_kohm
+echo ron_x_kohm = $&ron_x_kohm
+echo ron_max_kohm = $&ron_max_kohm
+echo ron_input_at_v = $&ron_input_at_v
+echo ron_tap_at_v = $&ron_tap_at_v
+echo ron_x_at_v = $&ron_x_at_v
+set ron_input = $&ron_input_kohm
+set ron_x = $&ron_x_kohm
+
+tran 20p 100n
+
+* samples on a uniform 20 ps grid
+let cb_current = -i(vcbref)
+let x_pair = v(xp) - v(xm)
+let in_pair = v(vinp) - v(vinm)
+let tap_pair = v(tapp) - v(tapm)
+let input_gate_drop = v(vinp) - v(xsp.a)
+let x_gate_drop = v(xsp.b) - v(xp)
+linearize x_pair in_pair tap_pair input_gate_drop x_gate_drop cb_current
+let grid = time[1] - time[0]
+
+let n_start = floor(10n / grid + 0.5)
+let n_stop = floor(90n / grid + 0.5)
+let cb_ff = mean(cb_current[n_start,n_stop]) / 1e7 * 1e15
+echo cb_ff = $&cb_ff
+set cb_ff = $&cb_ff
+
+* hold-phase gain: differential X against differential input across the PH1
+* window (X isolated) with the largest input step, 50 to 100 ns
+let alpha_tran = 0
+let input_step = 0
+let k = 12
+while k < 24
+  let n_start = floor((2.3n + 4n * k) / grid + 0.5)
+  let n_stop = floor((4.3n + 4n * k) / grid + 0.5)
+  let step = in_pair[n_stop] - in_pair[n_start]
+  if abs(step) > input_step
+    let input_step = abs(step)
+    let alpha_tran = (x_pair[n_stop] - x_pair[n_start]) / step
+  end
+  let k = k + 1
+end
+echo alpha_tran = $&alpha_tran
+
+* X error and gate drops at the end of each PH2, 50 to 100 ns
+* The largest X error is mostly a gain below one, Cb / (Cb + junctions on B),
+* which leaves the threshold alone; the error at the PH2 end where the input
+* crosses the tap (62.2 ns) is what slice 7 sees as a threshold shift.
+let x_error_mv = 0
+let input_drop_mv = 0
+let series_drop_mv = 0
+let k = 12
+while k < 25
+  let n = floor((2.2n + 4n * k) / grid + 0.5)
+  let error = abs(x_pair[n] - in_pair[n] + tap_pair[n]) * 1000
+  if error > x_error_mv
+    let x_error_mv = error
+  end
+  let drop = abs(input_gate_drop[n]) * 1000
+  if drop > input_drop_mv
+    let input_drop_mv = drop
+  end
+  let drop = abs(input_gate_drop[n] + x_gate_drop[n]) * 1000
+  if drop > series_drop_mv
+    let series_drop_mv = drop
+  end
+  let k = k + 1
+end
+let n = floor(62.2n / grid + 0.5)
+let x_error_crossing_mv = (x_pair[n] - in_pair[n] + tap_pair[n]) * 1000
+echo x_error_mv = $&x_error_mv
+echo x_error_crossing_mv = $&x_error_crossing_mv
+echo input_drop_mv = $&input_drop_mv
+echo series_drop_mv = $&series_drop_mv
+
+* residual at the steepest point of the tone
+* The PH2 loop holds the input and X gates in series, so the second figure
+* counts both.
+let slope = 2 * 3.14159265 * 20e6 * 0.3
+let residual_mv = $ron_input * 1e3 * $cb_ff * 1e-15 * (1 - alpha_tran) * slope * 1000
+let residual_series_mv = ($ron_input + $ron_x) * 1e3 * $cb_ff * 1e-15 * (1 - alpha_tran) * slope * 1000
+echo residual_mv = $&residual_mv
+echo residual_series_mv = $&residual_series_mv
+.endc
+.end
