@@ -99,6 +99,18 @@ Bucket refresh loads the ladder taps
 
    Four whole-flash runs at tt compared the fixes (scratch decks, 4 ns steps): the ladder as drawn with the input at mid-scale through the wake-up resolved 9 steps, half the segment resistance with the input at code 0 resolved 8, half the resistance with the input at mid-scale resolved 16, and a quarter of the resistance with the input at code 0 resolved 15 (slice 14 fired at 487 mV). The segments are now 4u/1.6u (about 122 ohm, 0.31 mA a string, 0.37 mW for the ladder), and the staircase bench rests the input at mid-scale while the macro wakes. The case with the input at code 0 stays as the staircase_bottom bench, a listed miss. The ladder needs a lower impedance, or the refresh less charge, before the thresholds can hold 15 mV after trim with a moving input, and this is open.
 
+Thresholds and trim
+-------------------
+
+Coupling capacitor remembers large input excursions
+   The first trim bench found each threshold by bisection over +-48 mV. Its held threshold of slice 7 at tt disagreed with the search by 0.7 mV: the search read 1 at +4.0 mV with code 8, the bisection put the threshold at +4.7 mV. A scratch run that stepped the input through the bisection's levels (0, 24, 12, 6 and 4.5 mV, 2 ns each) read 0 at 4.5 mV for eight cycles and 1 after that, while a run that rested at 4.3 mV read 1 throughout. A step of the input changes the charge on the coupling capacitor by (1 - alpha) of the step, and each refresh removes only a fifth of that error (ratio 0.8 a period, about 18 ns). The bench now starts at the expected level and widens in doubling steps from 1 mV until both answers are seen, then halves the bracket, so the input stays within a few mV of the threshold. The switch bench shows the same memory with a moving input: for a full-scale 20 MHz sine the differential X error at the input's crossing is 25.8 mV at tt, 25.2 mV at slow and 29.6 mV at fast, almost independent of the switch resistance (1.2 to 3.8 kohm). That is a threshold shift of a third of an LSB that follows the input's slope, far above the 2 mV that the threshold budget gives to the switches and charge injection. This is open. A larger share of Cb in the refresh, or a faster refresh, would shorten the memory.
+
+Comparator hysteresis at slow, -40 C
+   At slow (ss, 1.08 V, -40 C) the trim bench gave a step of 12 mV for slice 0 against 7.75 mV at the other corners, with a bracket of 1 mV. Scratch runs of slice 0 at code 6 held the input at -532.9 mV for 11 ns (three refreshes) after a step: coming from -515 mV every read was 1, coming from -540 mV every read was 0, and from a preset at that level the reads were 0. Coming from above, the threshold lies between -536.9 and -532.9 mV, and coming from below between -532.9 and -528.9 mV. The comparator therefore holds on to its last decisions by up to a few mV at that corner. The cause (the latch reset, the converter's keeper, or the X memory above) was not found, and the trim bench's figures at slow carry this uncertainty.
+
+Alpha bench without an operating point at slow
+   At slow the alpha bench stopped with "timestep too small" at the operating point, because the bucket and X nodes float while both refresh phases are low, and gmin stepping failed at -40 C. A 1 Tohm shunt on every node (``.option rshunt=1e12``) gives the operating point, and alpha is 0.9732 (P) and 0.9779 (M) at slow.
+
 Simulation time
 ---------------
 
