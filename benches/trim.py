@@ -27,11 +27,14 @@ def main():
     if run.returncode != 0 or "Error" in log or "aborted" in log:
         sys.exit(f"ngspice failed, see {folder / 'trim.log'}")
 
-    result = parse_log(log, slice_index, vdd)
     for line in log.splitlines():
         if line.startswith("trace "):
             print(line)
-    for name, value in result.figures().items():
+    try:
+        figures = parse_log(log, slice_index, vdd).figures()
+    except ValueError as error:
+        sys.exit(f"slice {slice_index}: {error}")
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
 

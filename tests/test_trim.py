@@ -107,7 +107,7 @@ class LogTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             parse_log(self.LOG.replace("trace code 9", "trace code"), 7, 1.2)
         with self.assertRaises(ValueError):
-            parse_log(self.LOG.replace("trace held 0.004 1.2", "trace held 0.004 0.6"), 7, 1.2)
+            parse_log(self.LOG.replace("trace held 0.004 1.2", "trace held 0.004 1.5"), 7, 1.2)
 
 
 if __name__ == "__main__":

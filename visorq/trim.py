@@ -90,9 +90,8 @@ class TrimResult:
 def parse_log(text, slice_index, vdd):
     """TrimResult from the 'trace' lines that the deck echoes; anything missing or garbled raises.
 
-    Reads of D are voltages. The search runs at 1.2 V and the bisections at
-    the corner's vdd; a read between 20 % and 80 % of the supply is an
-    unsettled output and raises.
+    Reads of D are voltages. The search runs at 1.2 V and the threshold
+    probes at the corner's vdd; a read outside the supply raises.
     """
     reads = {}
     code = None
@@ -129,12 +128,12 @@ def parse_log(text, slice_index, vdd):
 
 
 def _digital(word, vdd):
+    # D read near mid-supply is late, which happens only within microvolts of
+    # the threshold; it is taken as the deck took it, 1 above half the supply.
     value = float(word) / vdd
-    if value < 0.2:
-        return 0
-    if value > 0.8:
-        return 1
-    raise ValueError
+    if not -0.1 <= value <= 1.1:
+        raise ValueError
+    return int(value > 0.5)
 
 
 def deck(slice_index, header, netlist, vdd, temp):
@@ -314,7 +313,8 @@ def _to_neighbour(vdd, ideal):
     return [
         "",
         "* neighbour code toward the ideal threshold",
-        "let held = (low + high)/2",
+        "let held = probe",
+        "if haslow + hashigh gt 1", "  let held = (low + high)/2", "end",
         f"let error = held - {ideal:.6g}",
         "let ncode = code + 1",
         "if error gt 0", "  let ncode = code - 1", "end",
