@@ -111,8 +111,23 @@ Comparator hysteresis at slow, -40 C
 Alpha bench without an operating point at slow
    At slow the alpha bench stopped with "timestep too small" at the operating point, because the bucket and X nodes float while both refresh phases are low, and gmin stepping failed at -40 C. A 1 Tohm shunt on every node (``.option rshunt=1e12``) gives the operating point, and alpha is 0.9732 (P) and 0.9779 (M) at slow.
 
+X does not converge to VIN - TAP + VCMX
+   The delay bench first preset each X node to VIN - TAP + VCMX, and X still drifted after a 40 ns hold. A 40 ns probe of the whole macro at tt showed the fixed point at X = VCMX + k (VIN - TAP), with k between 0.79 and 0.87 by slice: the junctions on the bucket's X plate are charged to VCMX in PH1 and share that charge with X in PH2, so part of the input difference is lost each refresh. The threshold does not move (X = VCMX where VIN = TAP), but the overdrive that reaches the preamplifier shrinks by k. The delay bench now presets X with the measured k of each slice. The trim bench keeps VIN within a few mV of the tap, where the difference does not matter.
+
+Falling D is the slow edge
+   In every delay case the slice whose D falls is 40 to 110 ps slower than the same slice rising (412.6 ps against 323.4 ps for slice 14 at tt, -40 C). The clock bench shows the same lean (490 ps rise, 532 ps fall). The cause is not traced yet, and the delay row stays open.
+
+Noise bench without an operating point
+   With both refresh phases off at slow the bucket plates float, ngspice fell back to a transient operating point, and X settled 230 mV from VCMX; the bench's window on the bias and X levels caught it. PH1 is now held on, as between refreshes. The resistor that gives X its DC path had to come down to 100 Mohm (noiseless, ``noisy=0``), because junction leakage moved X by 33 mV through 100 Gohm at tt and by 74 mV through 1 Gohm at fast. Its corner, about 3 kHz, lies below the band, which starts at 10 kHz.
+
+Trim code switched while the clock ran
+   The trimrange bench first switched codes with CLK running, and at slow the first decision after a switch came at -30.25 mV, far from the threshold. The preamplifier and trim DAC had not settled. Codes now switch while CLK is stopped.
+
+Trimrange thresholds depend on how the input reaches them
+   At tt the threshold at code 8 read +3.25 mV on a falling ramp with the clock running throughout, against -1.25 mV on a rising ramp, and at slow the code-0 threshold read -82.25, -86.25 and -83.25 mV in three stimulus variants. The refresh memory alone predicts about 0.4 mV at 1 mV/ns. All four thresholds are now taken on rising ramps with the same window, which cancels most of it in the step and the range but not in the offset. This is open, together with the hysteresis at slow.
+
 Simulation time
 ---------------
 
 Whole flash too slow to simulate
-   The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running at reltol 1e-4 (about 4.8 s at 1e-3), against about 0.4 s for one slice with the bias and clock generator. The KLU solver gave no gain, so the device models dominate. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 180 ns and CLK at 260 ns, and the staircase runs at reltol 1e-3. A staircase run takes about 16 minutes of one core at tt.
+   The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running at reltol 1e-4 (about 4.8 s at 1e-3), against about 0.4 s for one slice with the bias and clock generator. The KLU solver gave no gain in a first probe. Later the delay bench ran 1.46 times faster with it (39.4 s against 57.6 s on a 12 ns probe, results equal to nine digits), so that bench uses it, while a staircase run with KLU stopped at 180 ns with a time step too small, so the staircase does not. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 180 ns and CLK at 260 ns, and the staircase runs at reltol 1e-3. A staircase run takes about 16 minutes of one core at tt.
