@@ -162,17 +162,8 @@ let delay_s7_rise_ps = (td7_rise - tclk1)*1e12
 let delay_s7_fall_ps = (td7_fall - tclk2)*1e12
 let delay_s14_rise_ps = (td14_rise - tclk3)*1e12
 let delay_s14_fall_ps = (td14_fall - tclk4)*1e12
-let delay_ps = delay_s7_rise_ps
-if delay_s7_fall_ps > delay_ps
-  let delay_ps = delay_s7_fall_ps
-end
-if delay_s14_rise_ps > delay_ps
-  let delay_ps = delay_s14_rise_ps
-end
-if delay_s14_fall_ps > delay_ps
-  let delay_ps = delay_s14_fall_ps
-end
 
+* benches/delay_worst.py takes the worst of the four
 * input at the slice against its target, at the sampling edge
 let vin7 = v(xflash.vinp_8) - v(xflash.vinm_8)
 let vin14 = v(xflash.vinp_15) - v(xflash.vinm_15)
@@ -189,7 +180,6 @@ echo "delay_s7_rise_ps = $&delay_s7_rise_ps"
 echo "delay_s7_fall_ps = $&delay_s7_fall_ps"
 echo "delay_s14_rise_ps = $&delay_s14_rise_ps"
 echo "delay_s14_fall_ps = $&delay_s14_fall_ps"
-echo "delay_ps = $&delay_ps"
 echo "vin_error_s7_rise_mv = $&vin_error_s7_rise_mv"
 echo "vin_error_s7_fall_mv = $&vin_error_s7_fall_mv"
 echo "vin_error_s14_rise_mv = $&vin_error_s14_rise_mv"

@@ -32,10 +32,10 @@ Every figure is from the schematic (no layout exists yet), at the typical corner
 | Staircase, steps resolved with no bubble | 16 of 16 (tt), 16 (fast), 7 (slow) | 16 | `signoff sim signoff/visor_quant.toml staircase --corner tt` (and slow, fast) |
 | Staircase after a wake-up at code 0 | 8 of 16 | 16 | `signoff sim signoff/visor_quant.toml staircase_bottom --corner tt` |
 | Macro power, input toggling between the extreme codes | 9.98 mW (tt), 6.93 mW (slow), 13.8 mW (fast) | 9 mW at tt | staircase runs above |
-| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each | 4.38 mV at most (tt), 17.0 mV (fast, 1 of 60 over 15 mV), up to 95 mV at slow with six runs finding no threshold | 15 mV | `signoff sim signoff/visor_quant.toml trim --samples 20` (each corner) |
+| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each | 4.38 mV at most (tt), 17.0 mV (fast, 1 of 60 over 15 mV), up to 95 mV at slow with 5 of 60 runs finding no threshold | 15 mV | `signoff sim signoff/visor_quant.toml trim --samples 20` (each corner) |
 | Same, without mismatch, slices 0 / 7 / 14 | 1.53 / 4.38 / 1.53 mV (tt), 3.13 / 3.13 / 3.13 mV (slow), 1.66 / 4.13 / 1.66 mV (fast) | 15 mV | same bench, `--samples 0` |
 | Gap to the best of the 16 codes, largest | 0 (tt), 16.75 mV (fast), 55.6 mV (slow), 20 samples | | trim runs above |
-| Pre-trim offset, sigma over 20 samples | 14.2 to 14.5 mV (tt), 20.8 to 21.4 mV (fast), 9.2 to 25.9 mV (slow) | 8 mV, stretch | trim runs above |
+| Pre-trim offset, sigma over 20 samples | 14.2 to 14.5 mV (tt), 20.8 to 21.4 mV (fast), 9.0 to 25.9 mV (slow) | 8 mV, stretch | trim runs above |
 | Pre-trim offset without mismatch, slices 0 / 7 / 14 (ladder ends through 5 ohm) | +5.5 / +0.4 / -5.5 mV (tt), +9.1 / -0.3 / -9.1 mV (slow) | | trim runs without mismatch |
 | Trim range each way, step, pre-trim offset of slice 7 | 79.5 mV, 10.6 mV, -3.75 mV (slow); 66.0 mV, 8.8 mV, -5.25 mV (tt) | 50 mV at slow | `signoff sim signoff/visor_quant.toml trimrange --corner slow` (and tt) |
 | Delay, CLK to D at 0.5 LSB after an opposite full-scale hold of 10 refreshes, worst of slices 7 and 14 both ways, -40 C / 105 C | 412.6 / 424.5 ps (tt), 639.4 / 622.9 ps (slow), 310.4 / 323.7 ps (fast) | 400 ps | `signoff sim signoff/visor_quant.toml delay --corner tt` (and slow, fast) |
@@ -89,7 +89,7 @@ The staircase bench ramps VDD in 20 ns with no initial conditions and the input 
 
 ## Benches and their cost
 
-The benches are plain ngspice decks, except trim, swingloop and trimref, which are Python commands that write and run their own decks through the netlists that `signoff` hands them, and regen, whose exponential fit runs in Python after the deck. The measurement code (threshold extraction, trim search, loop gain, the fit) lives in `visorq/` and is tested by `python3 -m unittest discover -s tests`. A CI run is `signoff run` over every row at its corners. The long runs, in minutes of one core (8-core machine, other runs alongside):
+The benches are plain ngspice decks, except trim, swingloop and trimref, which are Python commands that write and run their own decks through the netlists that `signoff` hands them, and regen and delay, whose exponential fit and worst case are taken in Python after the deck. The measurement code (threshold extraction, trim search, loop gain, the fit, the worst delay) lives in `visorq/` and is tested by `python3 -m unittest discover -s tests`. A CI run is `signoff run` over every row at its corners. The long runs, in minutes of one core (8-core machine, other runs alongside):
 
 | Bench | Circuit | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The benches are plain ngspice decks, except trim, swingloop and trimref, which a
 | trimrange | slice with vq_bias and vq_clkgen | slow | 4.5 | 4.5 |
 | noise, swingloop, trimref, startup | slice or vq_bias | 3 corners (startup at 2 ramps) | under 0.2 | 2 |
 
-That is about 200 core-minutes, or about 26 minutes on 8 cores and 100 minutes on 2 cores. The trim runs take 22 minutes on 4 cores. The search of each trim run is kept short by presetting the coupling capacitors to their converged charge and reading D three times a trial, and the held threshold takes 13 probes of 2 ns.
+That is about 200 core-minutes, or about 100 minutes on 2 cores. A clean clone took 1746 s on 8 cores with `bash .ci/run`, and the trim runs alone take 22 minutes on 4 cores. The search of each trim run is kept short by presetting the coupling capacitors to their converged charge and reading D three times a trial, and the held threshold takes 13 probes of 2 ns.
 
 ## Trim procedure as simulated
 
@@ -112,8 +112,8 @@ The trim bench follows the production procedure at 27 C and 1.2 V: the input is 
 |---|---|
 | sch/ | xschem schematics and symbols of the leaf cells and the slice |
 | spice/ | the macro, written by its generator |
-| benches/ | ngspice decks, one per bench, and the Python commands of trim, swingloop, trimref and the regen fit |
-| visorq/ | measurement code: threshold extraction, trim search and figures, loop gain, exponential fit |
+| benches/ | ngspice decks, one per bench, and the Python commands of trim, swingloop, trimref, the regen fit and the worst delay |
+| visorq/ | measurement code: threshold extraction, trim search and figures, loop gain, exponential fit, worst delay |
 | tests/ | unit tests of visorq |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes (every failure met, with the latch probe and the ladder loading), subtractor analysis |
