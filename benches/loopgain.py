@@ -7,11 +7,11 @@ operating point is then the closed loop's own, and both sides keep their real lo
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from visorq.ngspice import SUPPLIES, SimulationError, run
 from visorq.stability import LoopError, loop_figures, read_sweep
 
 CELL = "vq_bias"
@@ -127,12 +127,7 @@ def deck(loop, cell_name, ports, cells_file, header_file, sweep_file):
         f"vq_bias {loop['key']} loop, Middlebrook injection at {loop['output']}",
         f".include {header_file}",
         f".include {cells_file}",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vrefp refp_src 0 0.9",
-        "vrefn refn_src 0 0.3",
-        "rrefp refp_src vrefp 5",
-        "rrefn refn_src vrefn 5",
+        *SUPPLIES,
         f"xdut {' '.join(port.lower() for port in ports)} {cell_name}",
         f"vinj {b} {a} dc 0 ac 1",
         f"iinj 0 {b} dc 0 ac 0",
@@ -155,9 +150,6 @@ def deck(loop, cell_name, ports, cells_file, header_file, sweep_file):
     return "\n".join(lines) + "\n"
 
 
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|unable to open")
-
-
 def simulate(key):
     loop = dict(LOOPS[key], key=key)
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -169,16 +161,8 @@ def simulate(key):
     cells_file.write_text(cell_text)
     sweep_file = folder / f"{key}_loop.txt"
     sweep_file.unlink(missing_ok=True)
-    deck_file = folder / f"{key}_loop.sp"
-    deck_file.write_text(deck(loop, cell_name, ports, cells_file, header, sweep_file))
-
     log_file = folder / f"{key}_loop.log"
-    done = subprocess.run(["ngspice", "-b", str(deck_file)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    log_file.write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        found = ERROR.search(log)
-        raise BenchError(f"ngspice failed ({found[0].strip() if found else f'exit code {done.returncode}'}); see {log_file}")
+    log = run(folder, f"{key}_loop", deck(loop, cell_name, ports, cells_file, header, sweep_file))
 
     check_name, _, low, high = loop["check"]
     found = re.search(rf"(?m)^{check_name}_v = (\S+)", log)
@@ -200,7 +184,7 @@ def main():
     key = sys.argv[1]
     try:
         moved, level, figures = simulate(key)
-    except (BenchError, LoopError, OSError, KeyError) as error:
+    except (BenchError, LoopError, SimulationError, OSError, KeyError) as error:
         print(f"loopgain {key}: {error}", file=sys.stderr)
         return 1
     check_name = LOOPS[key]["check"][0]

@@ -1,11 +1,11 @@
 """Trim bench: search one slice's code at 27 C and 1.2 V, hold it at the corner."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from visorq.ngspice import SimulationError, run  # noqa: E402
 from visorq.trim import deck, parse_log  # noqa: E402
 
 
@@ -19,13 +19,10 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
 
-    text = deck(slice_index, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, temp)
-    (folder / "trim.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "trim.log").write_text(log)
-    if run.returncode != 0 or "Error" in log or "aborted" in log:
-        sys.exit(f"ngspice failed, see {folder / 'trim.log'}")
+    try:
+        log = run(folder, "trim", deck(slice_index, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, temp))
+    except SimulationError as error:
+        sys.exit(f"slice {slice_index}: {error}")
 
     for line in log.splitlines():
         if line.startswith("trace "):

@@ -72,6 +72,12 @@ class FiguresTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             wrong.figures()
 
+    def test_neighbour_on_the_wrong_side_fails(self):
+        run = result(offset=0.002, step=0.008, code=8)
+        run.neighbour_code = 2 * run.code - run.neighbour_code
+        with self.assertRaises(ValueError):
+            run.figures()
+
     def test_reversed_trim_step_fails(self):
         run = result(offset=0.002, step=0.008, code=8)
         run.neighbour = [(level, 1 - bit) for level, bit in run.neighbour]
@@ -106,6 +112,8 @@ class LogTest(unittest.TestCase):
     def test_garbled_line_fails(self):
         with self.assertRaises(ValueError):
             parse_log(self.LOG.replace("trace code 9", "trace code"), 7, 1.2)
+        with self.assertRaises(ValueError):
+            parse_log(self.LOG.replace("trace search 1 0 0 0", "trace search 1 0 0"), 7, 1.2)
         with self.assertRaises(ValueError):
             parse_log(self.LOG.replace("trace held 0.004 1.2", "trace held 0.004 1.5"), 7, 1.2)
 

@@ -2,6 +2,8 @@
 
 import math
 
+from visorq.ngspice import read_wrdata
+
 
 def regeneration_tau(times, values, low, high):
     """Time constant of exp(t / tau) growth between two levels of |values|.
@@ -55,20 +57,11 @@ def fit_window(start, floor=10e-3, ratio=6):
 
 def read_trace(text):
     """Times and values from ngspice wrdata output of one vector; a malformed line raises."""
-    times, values = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise ValueError(f"line {number}: expected time and value, got {line!r}")
-        time, value = float(words[0]), float(words[1])
-        if times and time < times[-1]:
-            raise ValueError(f"line {number}: time runs backwards")
-        times.append(time)
-        values.append(value)
+    times, values = read_wrdata(text, 2)
     if len(times) < 3:
         raise ValueError("the trace holds fewer than three samples")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("time runs backwards")
     return times, values
 
 

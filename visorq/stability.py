@@ -10,6 +10,8 @@ import cmath
 import math
 from typing import NamedTuple
 
+from visorq.ngspice import read_wrdata
+
 
 class LoopError(ValueError):
     pass
@@ -51,19 +53,11 @@ def loop_figures(frequencies, gains):
 
 def read_sweep(text):
     """Frequencies and complex values from ngspice wrdata lines: frequency, real, imaginary."""
-    frequencies, gains = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 3:
-            raise LoopError(f"line {number}: {len(words)} columns, not frequency, real, imaginary")
-        try:
-            frequency, real, imaginary = map(float, words)
-        except ValueError:
-            raise LoopError(f"line {number}: not numbers: {line.strip()[:80]}") from None
-        frequencies.append(frequency)
-        gains.append(complex(real, imaginary))
+    try:
+        frequencies, reals, imaginaries = read_wrdata(text, 3)
+    except ValueError as error:
+        raise LoopError(str(error)) from None
+    gains = [complex(real, imaginary) for real, imaginary in zip(reals, imaginaries)]
     _check(frequencies, gains)
     return frequencies, gains
 

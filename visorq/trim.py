@@ -9,6 +9,7 @@ found at that code and at its neighbour toward the ideal level.
 
 from dataclasses import dataclass, field
 
+from visorq.ngspice import SUPPLIES
 from visorq.threshold import ideal_threshold, threshold
 
 TRIM_VDD = 1.2
@@ -46,10 +47,10 @@ def search_code(reads_by_bit):
 
 
 def neighbour_code(code, error):
-    """The code next to the held one on the side of the ideal threshold."""
-    if error < 0:
-        return code + 1 if code < 15 else code - 1
-    return code - 1 if code > 0 else code + 1
+    """The code next to the held one on the side of the ideal threshold (a higher code raises it)."""
+    if error > 0:
+        return code - 1 if code > 0 else code + 1
+    return code + 1 if code < 15 else code - 1
 
 
 @dataclass
@@ -68,8 +69,8 @@ class TrimResult:
         ideal = ideal_threshold(self.slice_index)
         held, held_half = threshold(*zip(*self.held))
         near, near_half = threshold(*zip(*self.neighbour))
-        if abs(self.neighbour_code - self.code) != 1:
-            raise ValueError("the neighbour code is not next to the held code")
+        if self.neighbour_code != neighbour_code(self.code, held - ideal):
+            raise ValueError(f"the run probed code {self.neighbour_code}, not the neighbour toward the ideal level")
         step = (near - held) / (self.neighbour_code - self.code)
         if step <= 0:
             raise ValueError(f"a higher code lowered the threshold ({step * 1e3:.3f} mV a code)")
@@ -94,37 +95,29 @@ def parse_log(text, slice_index, vdd):
     probes at the corner's vdd; a read outside the supply raises.
     """
     reads = {}
-    code = None
-    neighbour = None
-    held, near = [], []
+    codes = {}
+    points = {"held": [], "neighbour": []}
     for line in text.splitlines():
         if not line.startswith("trace "):
             continue
-        words = line.split()
+        kind, *values = line.split()[1:]
         try:
-            kind = words[1]
-            if kind == "search":
-                reads[int(words[2])] = [_digital(w, TRIM_VDD) for w in words[3:]]
-            elif kind == "code":
-                code = int(float(words[2]))
-            elif kind == "neighbour_code":
-                neighbour = int(float(words[2]))
-            elif kind == "preset":
-                pass
-            elif kind in ("held", "neighbour"):
-                point = (float(words[2]), _digital(words[3], vdd))
-                (held if kind == "held" else near).append(point)
-            else:
+            if kind == "search" and len(values) == 1 + READS:
+                reads[int(values[0])] = [_digital(word, TRIM_VDD) for word in values[1:]]
+            elif kind in ("code", "neighbour_code") and len(values) == 1:
+                codes[kind] = int(float(values[0]))
+            elif kind in points and len(values) == 2:
+                points[kind].append((float(values[0]), _digital(values[1], vdd)))
+            elif kind != "preset":
                 raise ValueError
-            if kind in ("code", "neighbour_code", "held", "neighbour") and len(words) != {"held": 4, "neighbour": 4}.get(kind, 3):
-                raise ValueError
-        except (IndexError, ValueError):
+        except ValueError:
             raise ValueError(f"garbled line: {line!r}") from None
-    if sorted(reads) != [0, 1, 2, 3] or code is None or neighbour is None:
+    if sorted(reads) != [0, 1, 2, 3] or len(codes) != 2:
         raise ValueError("the run did not finish its search")
-    if len(held) != HELD_TESTS or len(near) != NEIGHBOUR_TESTS:
-        raise ValueError("the run did not finish its bisections")
-    return TrimResult(slice_index, [reads[b] for b in (3, 2, 1, 0)], code, held, neighbour, near)
+    if len(points["held"]) != HELD_TESTS or len(points["neighbour"]) != NEIGHBOUR_TESTS:
+        raise ValueError("the run did not finish its threshold probes")
+    return TrimResult(slice_index, [reads[bit] for bit in (3, 2, 1, 0)], codes["code"],
+                      points["held"], codes["neighbour_code"], points["neighbour"])
 
 
 def _digital(word, vdd):
@@ -152,12 +145,7 @@ def deck(slice_index, header, netlist, vdd, temp):
         ".param c0=0 c1=0 c2=0 c3=1",
         "",
         "* supplies and references through 5 ohm",
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vrefp refp_src 0 0.9",
-        "vrefn refn_src 0 0.3",
-        "rrefp refp_src vrefp 5",
-        "rrefn refn_src vrefn 5",
+        *SUPPLIES,
         "",
         "* both ladder strings; the slice holds segment i of each",
     ]

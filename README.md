@@ -113,7 +113,7 @@ The trim bench follows the production procedure at 27 C and 1.2 V: the input is 
 | sch/ | xschem schematics and symbols of the leaf cells and the slice |
 | spice/ | the macro, written by its generator |
 | benches/ | ngspice decks, one per bench, and the Python commands of trim, swingloop, trimref, the regen fit and the worst delay |
-| visorq/ | measurement code: threshold extraction, trim search and figures, loop gain, exponential fit, worst delay |
+| visorq/ | measurement code: threshold extraction, trim search and figures, loop gain, exponential fit, worst delay, and the ngspice runner and wrdata reader that the command benches share |
 | tests/ | unit tests of visorq |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes (every failure met, with the latch probe and the ladder loading), subtractor analysis |
