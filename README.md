@@ -89,7 +89,7 @@ The staircase bench ramps VDD in 20 ns with no initial conditions and the input 
 
 ## Benches and their cost
 
-The benches are plain ngspice decks, except trim, swingloop and trimref, which are Python commands that write and run their own decks through the netlists that `signoff` hands them, and regen and delay, whose exponential fit and worst case are taken in Python after the deck. The measurement code (threshold extraction, trim search, loop gain, the fit, the worst delay) lives in `visorq/` and is tested by `python3 -m unittest discover -s tests`. A CI run is `signoff run` over every row at its corners. The long runs, in minutes of one core (8-core machine, other runs alongside):
+The benches are plain ngspice decks, except trim, swingloop and trimref, which are Python commands that write and run their own decks through the netlists that `signoff` hands them, and regen and delay, whose exponential fit and worst case are taken in Python after the deck. The measurement code (threshold extraction, trim search, loop gain, the fit, the worst delay) lives in `visorq/` and is tested by `python3 -m unittest discover -s tests`. A CI run is `signoff run` over every row at its corners. The long runs, in minutes of one core on the 8-core machine with other runs alongside, as measured in the signoff runs named in the results table:
 
 | Bench | Circuit | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
