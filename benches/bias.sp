@@ -74,7 +74,7 @@ meas tran vcmx_v avg v(vcmx) from=1.4u to=1.5u
 meas tran vbn_v avg v(vbn) from=1.4u to=1.5u
 meas tran vbt_v avg v(vbt) from=1.4u to=1.5u
 meas tran vdd_v avg v(vdd) from=1.4u to=1.5u
-meas tran replica_v avg v(xdut.rep) from=1.4u to=1.5u
+meas tran replica_v avg v(xdut.xswing.rep) from=1.4u to=1.5u
 meas tran supply_a avg i(vvdd) from=1.4u to=1.5u
 
 let vbn_unit_ua = vbn_unit_a * 1e6

@@ -1,8 +1,9 @@
-"""Phase margin of a vq_bias loop, opened inside the cell's own netlist.
+"""Phase margin of a vq_bias loop, opened inside the loop's own leaf cell.
 
-The gates that the loop's OTA output drives inside the loop move to a new port, and the
-loop gain comes from Middlebrook's voltage and current injection at that break. The
-operating point is then the closed loop's own, and both sides keep their real loading.
+The gates that the loop's amplifier output drives inside the loop move to a new port, and
+the loop gain comes from Middlebrook's voltage and current injection at that break. vq_bias
+is copied with the broken leaf in place of the original, so the operating point is the
+closed loop's own and both sides keep their real loading.
 """
 
 import os
@@ -14,23 +15,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from visorq.ngspice import SUPPLIES, SimulationError, run
 from visorq.stability import LoopError, loop_figures, read_sweep
 
-CELL = "vq_bias"
+PARENT = "vq_bias"
 BREAK = "LOOP_IN"
 
 # The check is the regulated drop at the operating point, within 25 % of its target,
 # so that a loop found in its dead state fails rather than reporting a margin.
 LOOPS = {
     "swing": {
+        "cell": "vq_swingloop",
         "output": "VBL",
         "gate": "VBL",
         "drain": "REPT",
-        "check": ("replica_drop", "v(vdd) - v(xdut.rep)", 0.525, 0.875),
+        "check": ("replica_drop", "v(vdd) - v(xdut.xswing.rep)", 0.525, 0.875),
     },
     "trim": {
+        "cell": "vq_trimref",
         "output": "TGATE",
         "gate": "TGATE",
         "drain": "RT",
-        "check": ("trim_drop", "v(xdut.rt) - v(vrefn)", 0.225, 0.375),
+        "check": ("trim_drop", "v(xdut.xtrim.rt) - v(vrefn)", 0.225, 0.375),
     },
 }
 
@@ -79,10 +82,11 @@ def split_instance(line):
 
 
 def broken_cell(text, loop):
-    header, body = cell_body(text, CELL)
+    cell = loop["cell"]
+    header, body = cell_body(text, cell)
     ports = header.split()[2:]
     if any(port.upper() == BREAK for port in ports):
-        raise BenchError(f"{CELL} already has a port {BREAK}")
+        raise BenchError(f"{cell} already has a port {BREAK}")
     gate, drain, output = loop["gate"].upper(), loop["drain"].upper(), loop["output"].upper()
 
     moved, nets, lines = [], set(), []
@@ -99,13 +103,39 @@ def broken_cell(text, loop):
         lines.append(" ".join([name, *nodes, model, *rest]))
 
     if output not in nets:
-        raise BenchError(f"net {output} not found in {CELL}")
+        raise BenchError(f"net {output} not found in {cell}")
     if not moved:
-        raise BenchError(f"no device of {CELL} has its gate on {gate} and its drain on {drain}")
+        raise BenchError(f"no device of {cell} has its gate on {gate} and its drain on {drain}")
     extra = [BREAK] + ([output] if output not in (port.upper() for port in ports) else [])
-    name = f"{CELL}_{loop['key']}_break"
+    name = f"{cell}_{loop['key']}_break"
     text = "\n".join([f".subckt {name} {' '.join(ports + extra)}", *lines, f".ends {name}", ""])
-    return name, ports + extra, moved, text
+    return name, extra, moved, text
+
+
+def broken_parent(text, loop, leaf_name, leaf_extra):
+    """vq_bias with the broken leaf in place; the break and the loop output become new ports."""
+    header, body = cell_body(text, PARENT)
+    ports = header.split()[2:]
+    leaf_ports = [port.upper() for port in cell_body(text, loop["cell"])[0].split()[2:]]
+    output = loop["output"].upper()
+    outer = {BREAK: f"{BREAK}_{loop['key']}".upper(), output: f"{output}_{loop['key']}".upper()}
+
+    lines, found = [], []
+    for line in body:
+        if line.strip() and line.lstrip()[0] in "xX":
+            name, nodes, model, rest = split_instance(line)
+            if model.lower() == loop["cell"].lower():
+                found.append(name)
+                line = " ".join([name, *nodes, *(outer[net] for net in leaf_extra), leaf_name, *rest])
+                if output in leaf_ports:
+                    # the output is a port of the leaf: bring its net out through 0 V
+                    lines.append(f"vloop_{loop['key']} {nodes[leaf_ports.index(output)]} {outer[output]} 0")
+        lines.append(line)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} instances of {loop['cell']} in {PARENT}")
+    name = f"{PARENT}_{loop['key']}_break"
+    new_ports = ports + [outer[BREAK], outer[output]]
+    return name, new_ports, "\n".join([f".subckt {name} {' '.join(new_ports)}", *lines, f".ends {name}", ""])
 
 
 def loads():
@@ -121,7 +151,8 @@ def loads():
 
 
 def deck(loop, cell_name, ports, cells_file, header_file, sweep_file):
-    a, b = loop["output"].lower(), BREAK.lower()
+    a = f"{loop['output']}_{loop['key']}".lower()
+    b = f"{BREAK}_{loop['key']}".lower()
     check_name, check_expression, _, _ = loop["check"]
     lines = [
         f"vq_bias {loop['key']} loop, Middlebrook injection at {loop['output']}",
@@ -156,9 +187,10 @@ def simulate(key):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
 
-    cell_name, ports, moved, cell_text = broken_cell(netlist, loop)
+    leaf_name, leaf_extra, moved, leaf_text = broken_cell(netlist, loop)
+    cell_name, ports, parent_text = broken_parent(netlist, loop, leaf_name, leaf_extra)
     cells_file = folder / f"{key}_break.spice"
-    cells_file.write_text(cell_text)
+    cells_file.write_text(netlist + "\n" + leaf_text + parent_text)
     sweep_file = folder / f"{key}_loop.txt"
     sweep_file.unlink(missing_ok=True)
     log_file = folder / f"{key}_loop.log"

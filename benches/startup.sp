@@ -61,18 +61,18 @@ cfvbt fvbt 0 4.5p
 cfvbl fvbl 0 3.3p
 cfvbpa fvbpa 0 0.5p
 cfvcmx fvcmx 0 1p
-.nodeset v(xforced.cgmn)=0.4 v(xforced.cgmx)={vdd-0.6} v(xforced.start)=0
+.nodeset v(xforced.cgmn)=0.4 v(xforced.cgmx)={vdd-0.6} v(xforced.xcore.start)=0
 
 * the step limit follows the ramp; the slow ramp needs no finer grid than 20 ns
 .tran 1n {0.98*ramp+tsettle} 0 {max(1n, ramp/1000)}
 
 .control
 save v(vdd) v(vbn) v(vbpa) v(vbl) v(vbt) v(vcmx) v(fvbn) v(fvbpa) v(fvbl) v(fvbt) v(fvcmx)
-save @n.xdut.xmc3.nsg13_lv_pmos[ids] @n.xforced.xmc3.nsg13_lv_pmos[ids]
+save @n.xdut.xcore.xmc3.nsg13_lv_pmos[ids] @n.xforced.xcore.xmc3.nsg13_lv_pmos[ids]
 run
 
-let core = abs(@n.xdut.xmc3.nsg13_lv_pmos[ids])
-let fcore = abs(@n.xforced.xmc3.nsg13_lv_pmos[ids])
+let core = abs(@n.xdut.xcore.xmc3.nsg13_lv_pmos[ids])
+let fcore = abs(@n.xforced.xcore.xmc3.nsg13_lv_pmos[ids])
 let last = length(time) - 1
 let tend = time[last]
 let tfinal = tend - 100n

@@ -1,0 +1,30 @@
+v {xschem version=3.4.4 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -120 100 -120 {}
+L 4 100 -120 100 120 {}
+L 4 100 120 -100 120 {}
+L 4 -100 120 -100 -120 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=TGATE dir=in}
+L 4 -120 -20 -100 -20 {}
+T {TGATE} -95 -26 0 0 0.15 0.15 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=CGMX dir=in}
+L 4 -120 10 -100 10 {}
+T {CGMX} -95 4 0 0 0.15 0.15 {}
+B 5 117.5 -2.5 122.5 2.5 {name=VBL dir=out}
+L 4 100 0 120 0 {}
+T {VBL} 95 -6 0 1 0.15 0.15 {}
+B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
+L 4 0 -140 0 -120 {}
+T {VDD} 5 -111 0 0 0.15 0.15 {}
+B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+L 4 0 140 0 120 {}
+T {VSS} 5 99 0 0 0.15 0.15 {}
+T {@symname} -40 -10 0 0 0.2 0.2 {}
+T {@name} 105 -140 0 0 0.2 0.2 {}
