@@ -3,6 +3,8 @@ vq_flash delay: CLK to D at 0.5 LSB after an opposite full-scale hold
 * The transient runs at reltol 1e-3, as the staircase does, and KLU takes
 * about a third off its time.
 .option reltol=1e-3 klu
+* 1 Tohm on every node, since X has no DC path
+.option rshunt=1e12
 
 * Cases, in run order: slice 7 rising and falling, slice 14 rising and falling.
 * Each holds the opposite full scale for 10 refreshes (40 ns), then steps to

@@ -3,6 +3,8 @@ vq_slice input-referred noise of the preamplifier and tracking latch, .noise est
 * the input at 0 V differential, a few mV from the threshold. The output is
 * the latch difference lp - lm, and its noise is referred to the input through
 * the whole gain, alpha included.
+* 1 Tohm on every node, since X has no DC path
+.option rshunt=1e12
 
 * KLU gives wrong .noise results, so the sparse solver is named here.
 .option sparse

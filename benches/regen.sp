@@ -3,6 +3,8 @@ vq_slice regeneration time constant, with vq_bias and vq_clkgen
 * half a step (about +4 mV). The input sits 0.5 mV past that. The slice's own
 * offset still varies by corner, so the latch can start tens of mV apart (33 mV
 * at slow, -40 C), and the fit window then moves up with it.
+* 1 Tohm on every node, since X has no DC path
+.option rshunt=1e12
 .param vin_offset=4.5m
 .param tramp=20n tph=180n tclk=260n
 * The bias wakes with the clocks held low, as in the staircase bench.

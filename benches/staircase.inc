@@ -2,6 +2,8 @@
 .include spice/vq_flash.spice
 * The transient runs at reltol 1e-3: the steps sit 37 mV from every threshold.
 .option reltol=1e-3
+* 1 Tohm on every node, since X has no DC path
+.option rshunt=1e12
 
 * Timing: VDD ramps in 20 ns, the bias wakes with the clocks held low, the
 * refresh phases start at 180 ns and CLK at 260 ns. The sixteen codes follow

@@ -6,6 +6,8 @@ vq_slice trim range: threshold of slice 7 at trim codes 0, 7, 8 and 15
 * the latch first decides high, less half the 1 mV the input moves in a cycle.
 * Every crossing is on a rising ramp, so the refresh loop's lag is common to
 * all four and drops out of the step and the range.
+* 1 Tohm on every node, since X has no DC path
+.option rshunt=1e12
 .param rate=1e6 tramp=20n tph=30n
 .param c0=-78m c8=3m c7=-9m c15=67m w=20m lead=3m
 .param ton0=260.75n

@@ -18,14 +18,26 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s
                      r"|no such vector|unable to open")
 
 
+# ngspice falls back to this when the operating point fails, and the fallback
+# silently drops every .ic preset
+TRANSIENT_OP = "Transient op started"
+
+
 class SimulationError(Exception):
     pass
+
+
+def transient_op(log):
+    """True when the log shows ngspice's transient operating point."""
+    return TRANSIENT_OP.lower() in log.lower()
 
 
 def failure(log):
     """The first sign of a failed run in an ngspice log, or None."""
     found = FAILURE.search(log) or re.search(r"Error|aborted", log)
-    return found[0].strip() if found else None
+    if found:
+        return found[0].strip()
+    return "transient operating point (presets dropped)" if transient_op(log) else None
 
 
 def run(folder, name, text):

@@ -141,6 +141,8 @@ def deck(slice_index, header, netlist, vdd, temp):
         "* reltol 1e-3 halves the run; slice 7 at tt decided every probe as at 1e-4",
         "* (checked with the earlier bisection over +-48 mV, not with these probes)",
         ".option reltol=1e-3",
+        "* 1 Tohm on every node, since X has no DC path",
+        ".option rshunt=1e12",
         f".param force={force:.6g} level={force:.6g}",
         ".param xpre_p=0.78 xpre_m=0.78",
         ".param c0=0 c1=0 c2=0 c3=1",
