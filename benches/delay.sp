@@ -92,30 +92,31 @@ cd12 d12 0 20f
 cd13 d13 0 20f
 cd14 d14 0 20f
 
-* X nodes converged on the first hold
-* Each side settles at VCMX + k (VIN - TAP), with k of 0.79 to 0.87 (read from
-* a 40 ns hold at tt) rather than one, since every refresh also pulls X part
-* of the way toward VCMX. The common mode sits near 0.71 V under refresh.
-.param vcmx0=0.71
-.ic v(xflash.xs0.xp)={vcmx0+0.81*(0.6+h1/2-0.3375)} v(xflash.xs0.xm)={vcmx0+0.81*(0.6-h1/2-0.8625)}
-.ic v(xflash.xs1.xp)={vcmx0+0.79*(0.6+h1/2-0.3750)} v(xflash.xs1.xm)={vcmx0+0.79*(0.6-h1/2-0.8250)}
-.ic v(xflash.xs2.xp)={vcmx0+0.79*(0.6+h1/2-0.4125)} v(xflash.xs2.xm)={vcmx0+0.79*(0.6-h1/2-0.7875)}
-.ic v(xflash.xs3.xp)={vcmx0+0.79*(0.6+h1/2-0.4500)} v(xflash.xs3.xm)={vcmx0+0.79*(0.6-h1/2-0.7500)}
-.ic v(xflash.xs4.xp)={vcmx0+0.80*(0.6+h1/2-0.4875)} v(xflash.xs4.xm)={vcmx0+0.80*(0.6-h1/2-0.7125)}
-.ic v(xflash.xs5.xp)={vcmx0+0.80*(0.6+h1/2-0.5250)} v(xflash.xs5.xm)={vcmx0+0.80*(0.6-h1/2-0.6750)}
-.ic v(xflash.xs6.xp)={vcmx0+0.81*(0.6+h1/2-0.5625)} v(xflash.xs6.xm)={vcmx0+0.81*(0.6-h1/2-0.6375)}
-.ic v(xflash.xs7.xp)={vcmx0+0.82*(0.6+h1/2-0.6000)} v(xflash.xs7.xm)={vcmx0+0.82*(0.6-h1/2-0.6000)}
-.ic v(xflash.xs8.xp)={vcmx0+0.83*(0.6+h1/2-0.6375)} v(xflash.xs8.xm)={vcmx0+0.83*(0.6-h1/2-0.5625)}
-.ic v(xflash.xs9.xp)={vcmx0+0.84*(0.6+h1/2-0.6750)} v(xflash.xs9.xm)={vcmx0+0.84*(0.6-h1/2-0.5250)}
-.ic v(xflash.xs10.xp)={vcmx0+0.84*(0.6+h1/2-0.7125)} v(xflash.xs10.xm)={vcmx0+0.84*(0.6-h1/2-0.4875)}
-.ic v(xflash.xs11.xp)={vcmx0+0.85*(0.6+h1/2-0.7500)} v(xflash.xs11.xm)={vcmx0+0.85*(0.6-h1/2-0.4500)}
-.ic v(xflash.xs12.xp)={vcmx0+0.86*(0.6+h1/2-0.7875)} v(xflash.xs12.xm)={vcmx0+0.86*(0.6-h1/2-0.4125)}
-.ic v(xflash.xs13.xp)={vcmx0+0.87*(0.6+h1/2-0.8250)} v(xflash.xs13.xm)={vcmx0+0.87*(0.6-h1/2-0.3750)}
-.ic v(xflash.xs14.xp)={vcmx0+0.87*(0.6+h1/2-0.8625)} v(xflash.xs14.xm)={vcmx0+0.87*(0.6-h1/2-0.3375)}
+* X nodes preset to the first hold's fixed point, VCMX + k (VIN - TAP) a side,
+* with k near alpha once the refresh is matched. The first hold then starts
+* converged, as the later ones end.
+.param vcmx0=0.78 kfix=0.97
+.ic v(xflash.xs0.xp)={vcmx0+kfix*(0.6+h1/2-0.3375)} v(xflash.xs0.xm)={vcmx0+kfix*(0.6-h1/2-0.8625)}
+.ic v(xflash.xs1.xp)={vcmx0+kfix*(0.6+h1/2-0.3750)} v(xflash.xs1.xm)={vcmx0+kfix*(0.6-h1/2-0.8250)}
+.ic v(xflash.xs2.xp)={vcmx0+kfix*(0.6+h1/2-0.4125)} v(xflash.xs2.xm)={vcmx0+kfix*(0.6-h1/2-0.7875)}
+.ic v(xflash.xs3.xp)={vcmx0+kfix*(0.6+h1/2-0.4500)} v(xflash.xs3.xm)={vcmx0+kfix*(0.6-h1/2-0.7500)}
+.ic v(xflash.xs4.xp)={vcmx0+kfix*(0.6+h1/2-0.4875)} v(xflash.xs4.xm)={vcmx0+kfix*(0.6-h1/2-0.7125)}
+.ic v(xflash.xs5.xp)={vcmx0+kfix*(0.6+h1/2-0.5250)} v(xflash.xs5.xm)={vcmx0+kfix*(0.6-h1/2-0.6750)}
+.ic v(xflash.xs6.xp)={vcmx0+kfix*(0.6+h1/2-0.5625)} v(xflash.xs6.xm)={vcmx0+kfix*(0.6-h1/2-0.6375)}
+.ic v(xflash.xs7.xp)={vcmx0+kfix*(0.6+h1/2-0.6000)} v(xflash.xs7.xm)={vcmx0+kfix*(0.6-h1/2-0.6000)}
+.ic v(xflash.xs8.xp)={vcmx0+kfix*(0.6+h1/2-0.6375)} v(xflash.xs8.xm)={vcmx0+kfix*(0.6-h1/2-0.5625)}
+.ic v(xflash.xs9.xp)={vcmx0+kfix*(0.6+h1/2-0.6750)} v(xflash.xs9.xm)={vcmx0+kfix*(0.6-h1/2-0.5250)}
+.ic v(xflash.xs10.xp)={vcmx0+kfix*(0.6+h1/2-0.7125)} v(xflash.xs10.xm)={vcmx0+kfix*(0.6-h1/2-0.4875)}
+.ic v(xflash.xs11.xp)={vcmx0+kfix*(0.6+h1/2-0.7500)} v(xflash.xs11.xm)={vcmx0+kfix*(0.6-h1/2-0.4500)}
+.ic v(xflash.xs12.xp)={vcmx0+kfix*(0.6+h1/2-0.7875)} v(xflash.xs12.xm)={vcmx0+kfix*(0.6-h1/2-0.4125)}
+.ic v(xflash.xs13.xp)={vcmx0+kfix*(0.6+h1/2-0.8250)} v(xflash.xs13.xm)={vcmx0+kfix*(0.6-h1/2-0.3750)}
+.ic v(xflash.xs14.xp)={vcmx0+kfix*(0.6+h1/2-0.8625)} v(xflash.xs14.xm)={vcmx0+kfix*(0.6-h1/2-0.3375)}
 
 .save v(d7) v(d14) v(clk) v(vdd) v(vinp) v(vinm)
 .save v(xflash.vinp_8) v(xflash.vinm_8) v(xflash.vinp_15) v(xflash.vinm_15)
 .save v(xflash.vbl) v(xflash.vbt) v(xflash.vcmx) v(xflash.vbn)
+.save v(xflash.xs7.xp) v(xflash.xs7.xm) v(xflash.xs14.xp) v(xflash.xs14.xm)
+.save v(xflash.xs7.pp) v(xflash.xs7.pm) v(xflash.xs14.pp) v(xflash.xs14.pm)
 
 .control
 tran 20p 162.2n
@@ -178,6 +179,32 @@ let vin_error_s7_fall_mv = (vin7_fall + 0.0375)*1e3
 let vin_error_s14_rise_mv = (vin14_rise - 0.5625)*1e3
 let vin_error_s14_fall_mv = (vin14_fall - 0.4875)*1e3
 
+* X and the latch input (preamplifier output) at each sampling edge
+let x7 = v(xflash.xs7.xp) - v(xflash.xs7.xm)
+let x14 = v(xflash.xs14.xp) - v(xflash.xs14.xm)
+let p7 = v(xflash.xs7.pp) - v(xflash.xs7.pm)
+let p14 = v(xflash.xs14.pp) - v(xflash.xs14.pm)
+meas tran x_s7_rise find x7 at=$&tclk1
+meas tran x_s7_fall find x7 at=$&tclk2
+meas tran x_s14_rise find x14 at=$&tclk3
+meas tran x_s14_fall find x14 at=$&tclk4
+meas tran latch_in_s7_rise find p7 at=$&tclk1
+meas tran latch_in_s7_fall find p7 at=$&tclk2
+meas tran latch_in_s14_rise find p14 at=$&tclk3
+meas tran latch_in_s14_fall find p14 at=$&tclk4
+let x_s7_rise_mv = x_s7_rise*1e3
+let x_s7_fall_mv = x_s7_fall*1e3
+let x_s14_rise_mv = x_s14_rise*1e3
+let x_s14_fall_mv = x_s14_fall*1e3
+let latch_in_s7_rise_mv = latch_in_s7_rise*1e3
+let latch_in_s7_fall_mv = latch_in_s7_fall*1e3
+let latch_in_s14_rise_mv = latch_in_s14_rise*1e3
+let latch_in_s14_fall_mv = latch_in_s14_fall*1e3
+
+* VCMX over the four holds and steps
+meas tran vcmx_min_v min v(xflash.vcmx) from=10n to=162n
+meas tran vcmx_max_v max v(xflash.vcmx) from=10n to=162n
+
 echo "delay_s7_rise_ps = $&delay_s7_rise_ps"
 echo "delay_s7_fall_ps = $&delay_s7_fall_ps"
 echo "delay_s14_rise_ps = $&delay_s14_rise_ps"
@@ -186,5 +213,13 @@ echo "vin_error_s7_rise_mv = $&vin_error_s7_rise_mv"
 echo "vin_error_s7_fall_mv = $&vin_error_s7_fall_mv"
 echo "vin_error_s14_rise_mv = $&vin_error_s14_rise_mv"
 echo "vin_error_s14_fall_mv = $&vin_error_s14_fall_mv"
+echo "x_s7_rise_mv = $&x_s7_rise_mv"
+echo "x_s7_fall_mv = $&x_s7_fall_mv"
+echo "x_s14_rise_mv = $&x_s14_rise_mv"
+echo "x_s14_fall_mv = $&x_s14_fall_mv"
+echo "latch_in_s7_rise_mv = $&latch_in_s7_rise_mv"
+echo "latch_in_s7_fall_mv = $&latch_in_s7_fall_mv"
+echo "latch_in_s14_rise_mv = $&latch_in_s14_rise_mv"
+echo "latch_in_s14_fall_mv = $&latch_in_s14_fall_mv"
 .endc
 .end

@@ -75,6 +75,7 @@ cd14 d14 0 20f
 
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
 .save i(vvdd) i(vrefp) i(vrefn) v(vdd) v(xflash.vbl) v(xflash.vbt) v(xflash.vcmx) v(xflash.vbn)
+.save i(vclk) i(vph1) i(vph2) v(clk) v(ph1) v(ph2)
 
 .control
 let tsteps = 280n
@@ -93,6 +94,12 @@ meas tran vcmx_early_v find v(xflash.vcmx) at=$&tearly
 meas tran vcmx_v find v(xflash.vcmx) at=tsteps
 meas tran vbn_early_v find v(xflash.vbn) at=$&tearly
 meas tran vbn_v find v(xflash.vbn) at=tsteps
+
+* VCMX through the sixteen steps
+meas tran vcmx_min_v min v(xflash.vcmx) from=$&tsteps to=$&ttoggle
+meas tran vcmx_max_v max v(xflash.vcmx) from=$&tsteps to=$&ttoggle
+let vcmx_ripple_mv = (vcmx_max_v - vcmx_min_v)*1e3
+echo "vcmx_ripple_mv = $&vcmx_ripple_mv"
 
 * every line 100 ps before the last rising edge of each step
 * A failed meas keeps its old value, so each sample is cleared first and a
@@ -126,7 +133,18 @@ let tp1 = ttoggle + 12n
 meas tran ivdd avg i(vvdd) from=$&tp0 to=$&tp1
 meas tran irefp avg i(vrefp) from=$&tp0 to=$&tp1
 meas tran irefn avg i(vrefn) from=$&tp0 to=$&tp1
-let power = -(vddval*ivdd + 0.9*irefp + 0.3*irefn)*1e3
+* and what the clock sources deliver into their pins
+let pclk = -v(clk)*i(vclk)
+let pph1 = -v(ph1)*i(vph1)
+let pph2 = -v(ph2)*i(vph2)
+meas tran clk_pin_w avg pclk from=$&tp0 to=$&tp1
+meas tran ph1_pin_w avg pph1 from=$&tp0 to=$&tp1
+meas tran ph2_pin_w avg pph2 from=$&tp0 to=$&tp1
+let supply_mw = -(vddval*ivdd + 0.9*irefp + 0.3*irefn)*1e3
+let clock_pins_mw = (clk_pin_w + ph1_pin_w + ph2_pin_w)*1e3
+let power = supply_mw + clock_pins_mw
+echo "supply_power_mw = $&supply_mw"
+echo "clock_pin_power_mw = $&clock_pins_mw"
 if missing > 0
   let ok = -1
 end
