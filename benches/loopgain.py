@@ -26,7 +26,7 @@ LOOPS = {
         "output": "VBL",
         "gate": "VBL",
         "drain": "REPT",
-        "check": ("replica_drop", "v(vdd) - v(xdut.xswing.rep)", 0.525, 0.875),
+        "check": ("replica_drop", "v(vdd) - v(xdut.xswing.rep)", 0.6, 1.0),
     },
     "trim": {
         "cell": "vq_trimref",
@@ -38,7 +38,7 @@ LOOPS = {
 }
 
 # column of fifteen slices on the bias lines
-LATCH_TAIL_UNITS = 15 * 20
+LATCH_TAIL_UNITS = 15 * 28
 TRIM_UNITS = 15 * 15
 WIRE = "1p"
 

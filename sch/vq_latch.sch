@@ -17,18 +17,18 @@ C {devices/iopin.sym} -400 400 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RLP w=0.5u l=6.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 sig_type=std_logic lab=OUTP}
-T {linear load, 3.5 k for 0.7 V at 200 uA} -40 -555 0 0 0.2 0.2 {}
+T {linear load, 3.5 k for 0.8 V at 230 uA} -40 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=RLM w=0.5u l=6.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l6 sig_type=std_logic lab=OUTM}
 T {linear load, matches RLP} 260 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l9 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l10 sig_type=std_logic lab=OUTM}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l11 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {reset, light to keep outputs small} 560 -555 0 0 0.2 0.2 {}
+T {reset, half width: output node} 560 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l13 sig_type=std_logic lab=OUTM}
@@ -57,15 +57,15 @@ C {devices/lab_pin.sym} 920 -270 0 0 {name=l26 sig_type=std_logic lab=REGEN}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l27 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {cross pair, matches MXP} 860 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MST l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MST l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l30 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l31 sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {track switch, low drop at full tail} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSR l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {track switch, tail headroom at slow} -40 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MSR l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 sig_type=std_logic lab=REGEN}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l34 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l35 sig_type=std_logic lab=LCK}
@@ -192,4 +192,52 @@ C {devices/lab_pin.sym} 920 670 0 0 {name=l113 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 920 730 0 0 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l115 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {20 tail units for 200 uA, set by the swing loop} 0 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=MT21 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l117 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l119 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1220 1000 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MT22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l121 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l123 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1520 1000 0 0 {name=l124 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MT23 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1820 970 0 0 {name=l125 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1820 1030 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=l127 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 1820 1000 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=MT24 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 2120 970 0 0 {name=l129 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 2120 1030 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 1000 0 0 {name=l131 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 2120 1000 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MT25 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l133 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l135 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MT26 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l137 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l139 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MT27 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l141 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l142 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l143 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MT28 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l145 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l147 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {28 tail units for 230 uA, set by the swing loop} 0 1300 0 0 0.3 0.3 {}

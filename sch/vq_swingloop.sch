@@ -26,8 +26,8 @@ C {sg13g2_pr/rppd.sym} 900 -600 0 0 {name=RR4 w=0.5u l=6.6u model=rppd body=VSS 
 C {devices/lab_pin.sym} 900 -630 0 0 {name=l81 sig_type=std_logic lab=REP3}
 C {devices/lab_pin.sym} 900 -570 0 0 {name=l82 sig_type=std_logic lab=REP}
 T {latch load unit, 3.5 k} 860 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l83 sig_type=std_logic lab=REP}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l84 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l85 sig_type=std_logic lab=VDD}
@@ -39,36 +39,50 @@ C {devices/lab_pin.sym} 1520 -630 0 0 {name=l87 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l89 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {latch tail unit, five of twenty} 1460 -555 0 0 0.2 0.2 {}
+T {latch tail unit, seven of 28} 1460 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MR2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1820 -630 0 0 {name=l91 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 1820 -570 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l93 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1820 -600 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {latch tail unit, five of twenty} 1760 -555 0 0 0.2 0.2 {}
+T {latch tail unit, seven of 28} 1760 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MR2C l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2120 -630 0 0 {name=l95 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 2120 -570 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=l97 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 2120 -600 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {latch tail unit, five of twenty} 2060 -555 0 0 0.2 0.2 {}
+T {latch tail unit, seven of 28} 2060 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MR2D l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2420 -630 0 0 {name=l99 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 2420 -570 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2380 -600 0 0 {name=l101 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 2420 -600 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {latch tail unit, five of twenty} 2360 -555 0 0 0.2 0.2 {}
+T {latch tail unit, seven of 28} 2360 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -600 0 0 {name=MR2E l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2720 -630 0 0 {name=l103 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 2720 -570 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2680 -600 0 0 {name=l105 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 2720 -600 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {latch tail unit, five of twenty} 2660 -555 0 0 0.2 0.2 {}
-T {swing reference VDD - 0.70 V: 16 uA of trim current into 21 units} -40 -480 0 0 0.3 0.3 {}
+T {latch tail unit, seven of 28} 2660 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=MR2F l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 3020 -630 0 0 {name=l217 sig_type=std_logic lab=REPT}
+C {devices/lab_pin.sym} 3020 -570 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2980 -600 0 0 {name=l219 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 3020 -600 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {latch tail unit, seven of 28} 2960 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -600 0 0 {name=MR2G l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 3320 -630 0 0 {name=l221 sig_type=std_logic lab=REPT}
+C {devices/lab_pin.sym} 3320 -570 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l223 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 3320 -600 0 0 {name=l224 sig_type=std_logic lab=VSS}
+T {latch tail unit, seven of 28} 3260 -555 0 0 0.2 0.2 {}
+T {swing reference VDD - 0.80 V: 16 uA of trim current into 24 units} -40 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MW1A l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l107 sig_type=std_logic lab=VDD}
@@ -232,8 +246,20 @@ C {devices/lab_pin.sym} 2100 30 0 0 {name=l192 sig_type=std_logic lab=SWR20}
 T {matches trim resistor unit} 2060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RW21 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l193 sig_type=std_logic lab=SWR20}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l194 sig_type=std_logic lab=SWREF}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l194 sig_type=std_logic lab=SWR21}
 T {matches trim resistor unit} 2360 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=RW22 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l225 sig_type=std_logic lab=SWR21}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l226 sig_type=std_logic lab=SWR22}
+T {matches trim resistor unit} 2660 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RW23 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3000 -30 0 0 {name=l227 sig_type=std_logic lab=SWR22}
+C {devices/lab_pin.sym} 3000 30 0 0 {name=l228 sig_type=std_logic lab=SWR23}
+T {matches trim resistor unit} 2960 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RW24 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3300 -30 0 0 {name=l229 sig_type=std_logic lab=SWR23}
+C {devices/lab_pin.sym} 3300 30 0 0 {name=l230 sig_type=std_logic lab=SWREF}
+T {matches trim resistor unit} 3260 45 0 0 0.2 0.2 {}
 T {swing loop amplifier} -40 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MO1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}

@@ -1,7 +1,7 @@
 import math
 import unittest
 
-from visorq.fit import fit_window, read_trace, regeneration_tau, value_at
+from visorq.fit import fit_window, read_trace, regeneration_start, regeneration_tau, value_at
 
 
 def growth(tau, start=1e-3, sign=1, step=1e-12, count=400):
@@ -64,6 +64,18 @@ class TraceTest(unittest.TestCase):
             read_trace(" 0 1e-3\n 1e-12 2e-3\n")
         with self.assertRaises(ValueError):
             read_trace(" 0 1e-3\n 2e-12 2e-3\n 1e-12 3e-3\n")
+
+    def test_start_is_the_dip_after_the_edge(self):
+        times = [k * 1e-12 for k in range(400)]
+        # 30 mV decaying to a 2 mV dip at 100 ps, then growing with 40 ps
+        values = [30e-3 * math.exp(-t / 37e-12) if t < 100e-12 else 2.06e-3 * math.exp((t - 100e-12) / 40e-12)
+                  for t in times]
+        when, size = regeneration_start(times, values, 0.0)
+        self.assertAlmostEqual(size, 2.06e-3, delta=0.1e-3)
+        self.assertAlmostEqual(when, 100e-12, delta=2e-12)
+        self.assertAlmostEqual(regeneration_start(times, [-v for v in values], 0.0)[1], 2.06e-3, delta=0.1e-3)
+        with self.assertRaises(ValueError):
+            regeneration_start(times, values, 1.0)
 
     def test_window_follows_a_large_start(self):
         self.assertEqual(fit_window(3e-3), (10e-3, 60e-3))

@@ -55,6 +55,28 @@ def fit_window(start, floor=10e-3, ratio=6):
     return low, ratio * low
 
 
+def regeneration_start(times, values, after):
+    """Time and size of the smallest |value| from `after` until the output first reaches half its largest magnitude.
+
+    The latch loses part of its tracked imbalance while the clock switches the tail
+    over, so regeneration starts from this minimum rather than from the level at
+    the clock edge.
+    """
+    kept = [(t, abs(v)) for t, v in zip(times, values) if t >= after]
+    if len(kept) < 3:
+        raise ValueError("fewer than three samples after the clock edge")
+    peak = max(m for _, m in kept)
+    if peak <= 0:
+        raise ValueError("the output never leaves zero")
+    smallest = kept[0]
+    for time, magnitude in kept:
+        if magnitude >= peak / 2:
+            break
+        if magnitude < smallest[1]:
+            smallest = (time, magnitude)
+    return smallest
+
+
 def read_trace(text):
     """Times and values from ngspice wrdata output of one vector; a malformed line raises."""
     times, values = read_wrdata(text, 2)
