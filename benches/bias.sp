@@ -40,12 +40,12 @@ xt3 tfix vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68
 xt4 tfix vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 cvbt vbt 0 4.42p
 
-* VBL: 300 latch tail unit gates (2.3 pF) plus 1 pF
+* VBL: 420 latch tail unit gates (3.2 pF) plus 1 pF
 xl1 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl2 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl3 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl4 nfix vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cvbl vbl 0 3.26p
+cvbl vbl 0 4.17p
 
 * VBPA: preamplifier load gates and wire, 0.5 pF
 vpfix pfix 0 0.8
