@@ -35,6 +35,15 @@ LOOPS = {
         "drain": "RT",
         "check": ("trim_drop", "v(xdut.xtrim.rt) - v(vrefn)", 0.225, 0.375),
     },
+    # opened at the replicas' gates: the Miller capacitor bridges the amplifier's
+    # output stage, so VBPA to the replicas is the one wire that all of the loop crosses
+    "gain": {
+        "cell": "vq_gainloop",
+        "output": "VBPA",
+        "gate": "VBPA",
+        "drain": ("DA", "DB"),
+        "check": ("replica_drop", "v(vdd) - v(xdut.xgain.da)", 0.15, 0.45),
+    },
 }
 
 # column of fifteen slices on the bias lines
@@ -87,7 +96,9 @@ def broken_cell(text, loop):
     ports = header.split()[2:]
     if any(port.upper() == BREAK for port in ports):
         raise BenchError(f"{cell} already has a port {BREAK}")
-    gate, drain, output = loop["gate"].upper(), loop["drain"].upper(), loop["output"].upper()
+    gate, output = loop["gate"].upper(), loop["output"].upper()
+    drains = loop["drain"] if isinstance(loop["drain"], tuple) else (loop["drain"],)
+    drains = {drain.upper() for drain in drains}
 
     moved, nets, lines = [], set(), []
     for line in body:
@@ -97,7 +108,7 @@ def broken_cell(text, loop):
         name, nodes, model, rest = split_instance(line)
         nets.update(node.upper() for node in nodes)
         is_mos = re.search(r"(?i)mos", model) and len(nodes) == 4
-        if is_mos and nodes[1].upper() == gate and drain in (nodes[0].upper(), nodes[2].upper()):
+        if is_mos and nodes[1].upper() == gate and drains & {nodes[0].upper(), nodes[2].upper()}:
             nodes = [nodes[0], BREAK, *nodes[2:]]
             moved.append(name)
         lines.append(" ".join([name, *nodes, model, *rest]))
@@ -105,7 +116,7 @@ def broken_cell(text, loop):
     if output not in nets:
         raise BenchError(f"net {output} not found in {cell}")
     if not moved:
-        raise BenchError(f"no device of {cell} has its gate on {gate} and its drain on {drain}")
+        raise BenchError(f"no device of {cell} has its gate on {gate} and its drain on {' or '.join(sorted(drains))}")
     extra = [BREAK] + ([output] if output not in (port.upper() for port in ports) else [])
     name = f"{cell}_{loop['key']}_break"
     text = "\n".join([f".subckt {name} {' '.join(ports + extra)}", *lines, f".ends {name}", ""])

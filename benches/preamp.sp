@@ -1,5 +1,6 @@
-vq_preamp with vq_trimdac: gain, settling, input capacitance, trim step and range
-.param code=8
+vq_preamp and vq_trimdac in place: gain, output time constant, load drop, trim step and range
+* The block sits on vq_bias with the latch held in track as its load. The
+* equaliser is off (RSTB high); the reset pulse only clears the outputs.
 
 * supply, with the cells' grounds split to read their currents
 vvdd vdd 0 {vdd}
@@ -7,95 +8,116 @@ vvss vss 0 0
 vpreamp_ss pre_ss 0 0
 vtrim_ss trim_ss 0 0
 
-* bias lines from diode-connected units
-ibn vdd vbn 10u
-xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibpa vbpa vss 10u
-xmbpa vbpa vbpa vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-ibt vdd vbt 0.82u
-xmbt vbt vbt vss vss sg13_lv_nmos w=0.5u l=4u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* references through 5 ohm
+vrefp refp_src 0 0.9
+vrefn refn_src 0 0.3
+rrefp refp_src vrefp 5
+rrefn refn_src vrefn 5
+xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
+* the other fourteen slices' load gates and the line's wire
+cvbpa vbpa 0 0.5p
 
-* differential input about VCMX through 100 ohm, 2 LSB step across the mid-code threshold
-vcmx cm 0 0.65
-vid id 0 dc 0 ac 1 pwl(0 -0.075 100p -0.075 130p 0.075)
-eip inp_src cm id 0 0.5
-eim inm_src cm id 0 -0.5
-vsense inp_src inp_sense 0
-rinp inp_sense inp 100
+* differential input about VCMX through 100 ohm
+vid id 0 dc 0 ac 1
+bip inp_src 0 v=v(vcmx)+v(id)/2
+bim inm_src 0 v=v(vcmx)-v(id)/2
+rinp inp_src inp 100
 rinm inm_src inm 100
 
-* trim code pins, offset binary
-vt0 t0 0 {vdd*(code-2*floor(code/2))}
-vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 0 {vdd*floor(code/8)}
+* trim code pins
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 {vdd}
 
-xpreamp inp inm outp outm vbn vbpa vdd pre_ss vq_preamp
+xpre inp inm outp outm vbn vbpa rstb vdd pre_ss vq_preamp
 xtrim t0 t1 t2 t3 outp outm vbt vdd trim_ss vq_trimdac
+* wire estimate on each output, as in the slice
+cwirep outp 0 2f
+cwirem outm 0 2f
 
-* latch tracking pair gates and wire
-vtrack_d track_d 0 {vdd-0.2}
-vtrack_s track_s 0 0.3
-xgatep track_d outp track_s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgatem track_d outm track_s vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwirep outp 0 5f
-cwirem outm 0 5f
+* latch held in track
+vlck lck 0 0
+vlckb lckb 0 {vdd}
+vrstb rstb 0 {vdd}
+xlat outp outm lck lckb rstb vbl lp lm vdd vss vq_latch
 
 .control
-save v(outp) v(outm) i(vsense) i(vpreamp_ss) i(vtrim_ss)
+save v(outp) v(outm) v(vbpa) v(vdd) i(vpreamp_ss) i(vtrim_ss) i(vvdd)
+foreach temperature -40 105
+  option temp=$temperature
+  op
+  let vdd_level = v(vdd)
+  set vdd_level = "$&vdd_level"
 
-* null points at the four codes
-foreach c 0 7 8 15
-  alterparam code=$c
-  reset
-  dc vid -0.2 0.2 0.5m
-  let vdiff = v(outp) - v(outm)
+  * null points, code 8 last for the figures below
+  foreach code 0 7 15 8
+    let b0 = $code % 2
+    let b1 = floor($code / 2) % 2
+    let b2 = floor($code / 4) % 2
+    let b3 = floor($code / 8) % 2
+    let level = b0 * $vdd_level
+    alter vt0 dc = $&level
+    let level = b1 * $vdd_level
+    alter vt1 dc = $&level
+    let level = b2 * $vdd_level
+    alter vt2 dc = $&level
+    let level = b3 * $vdd_level
+    alter vt3 dc = $&level
+    dc vid -0.15 0.15 0.5m
+    let vdiff = v(outp) - v(outm)
+    meas dc vnull when vdiff=0
+    set null_{$code} = "$&vnull"
+  end
+
+  * gain, drop and currents at the code 8 null
+  let x1 = vnull - 2m
+  let x2 = vnull + 2m
+  meas dc vdiff_below find vdiff at=$&x1
+  meas dc vdiff_above find vdiff at=$&x2
   let vcm = (v(outp) + v(outm)) / 2
-  meas dc vnull when vdiff=0
-  set null_{$c} = "$&vnull"
+  meas dc vcm_null find vcm at=$&vnull
+  meas dc vdd_null find v(vdd) at=$&vnull
+  meas dc ipre find i(vpreamp_ss) at=$&vnull
+  meas dc itrim find i(vtrim_ss) at=$&vnull
+  meas dc vbpa_null find v(vbpa) at=$&vnull
+  let gain = (vdiff_above - vdiff_below) / 4m
+  let drop_mv = (vdd_null - vcm_null) * 1000
+  let preamp_ua = ipre * 1e6
+  let trimdac_ua = itrim * 1e6
+  let step_mv = ($null_8 - $null_7) * 1000
+  let range_lo_mv = (($null_7 + $null_8) / 2 - $null_0) * 1000
+  let range_hi_mv = ($null_15 - ($null_7 + $null_8) / 2) * 1000
+  set gain_v = "$&gain"
+  set drop_mv_v = "$&drop_mv"
+  set vbpa_null_v = "$&vbpa_null"
+  set step_mv_v = "$&step_mv"
+  set range_lo_mv_v = "$&range_lo_mv"
+  set range_hi_mv_v = "$&range_hi_mv"
+  set preamp_ua_v = "$&preamp_ua"
+  set trimdac_ua_v = "$&trimdac_ua"
+
+  * output time constant from the differential bandwidth
+  alter vid dc = $&vnull
+  op
+  ac dec 40 1meg 100g
+  let hdiff = mag(v(outp) - v(outm))
+  let h3 = hdiff[0] / sqrt(2)
+  meas ac f3db when hdiff=$&h3 fall=1
+  let tau_ps = 1e12 / (2 * pi * f3db)
+  alter vid dc = 0
+
+  echo "temp = $temperature"
+  echo "gain = $gain_v"
+  echo "drop_mv = $drop_mv_v"
+  echo "vbpa_null = $vbpa_null_v"
+  echo "step_mv = $step_mv_v"
+  echo "range_lo_mv = $range_lo_mv_v"
+  echo "range_hi_mv = $range_hi_mv_v"
+  echo "preamp_ua = $preamp_ua_v"
+  echo "trimdac_ua = $trimdac_ua_v"
+  echo "tau_ps = $&tau_ps"
 end
-
-* gain, common mode and currents at the code 8 null
-let x1 = vnull - 2m
-let x2 = vnull + 2m
-meas dc vdiff_below find vdiff at=$&x1
-meas dc vdiff_above find vdiff at=$&x2
-meas dc vcm_null find vcm at=$&vnull
-meas dc ipre find i(vpreamp_ss) at=$&vnull
-meas dc itrim find i(vtrim_ss) at=$&vnull
-let gain = (vdiff_above - vdiff_below) / 4m
-let preamp_ua = ipre * 1e6
-let trimdac_ua = itrim * 1e6
-set gain = "$&gain"
-set vocm_v = "$&vcm_null"
-set preamp_ua = "$&preamp_ua"
-set trimdac_ua = "$&trimdac_ua"
-
-* input capacitance, differential drive, Miller part included
-alterparam code=8
-reset
-ac lin 1 100meg 100meg
-let cin = imag(i(vsense)) / (2 * pi * 100e6 * 0.5) * 1e15
-set cin_ff = "$&cin"
-
-* settling of the 2 LSB step to 1% of the step
-tran 1p 1.5n
-let vdiff = v(outp) - v(outm)
-meas tran vdiff_start find vdiff at=99p
-meas tran vdiff_end find vdiff at=1.45n
-let band = vdiff_end - 0.01 * (vdiff_end - vdiff_start)
-meas tran t_settled when vdiff=$&band cross=last
-
-let settle_ps = (t_settled - 115p) * 1e12
-let gain = $gain
-let cin_ff = $cin_ff
-let vocm_v = $vocm_v
-let step_mv = ($null_8 - $null_7) * 1000
-let range_lo_mv = (($null_7 + $null_8) / 2 - $null_0) * 1000
-let range_hi_mv = ($null_15 - ($null_7 + $null_8) / 2) * 1000
-let preamp_ua = $preamp_ua
-let trimdac_ua = $trimdac_ua
-print gain settle_ps cin_ff vocm_v step_mv range_lo_mv range_hi_mv preamp_ua trimdac_ua
 .endc
 
 .end

@@ -70,7 +70,7 @@ rinm inm_src vinm 25
 
 xsp vinp tapp vcmx xp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
 xsm vinm tapm vcmx xm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
-xpre xp xm pp pm vbn vbpa vdd vss vq_preamp
+xpre xp xm pp pm vbn vbpa vdd vdd vss vq_preamp
 * latch and trim DAC inputs
 cpp pp 0 10f
 cpm pm 0 10f

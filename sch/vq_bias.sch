@@ -25,6 +25,7 @@ C {vq_gainloop.sym} 600 0 0 0 {name=XGAIN}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l6 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l7 sig_type=std_logic lab=CGMX}
 C {devices/lab_pin.sym} 480 30 0 0 {name=l8 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 480 60 0 0 {name=l8a sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l9 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 600 -140 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 140 0 0 {name=l11 sig_type=std_logic lab=VSS}

@@ -20,6 +20,9 @@ T {CGMX} -95 -6 0 0 0.15 0.15 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=VBN dir=in}
 L 4 -120 30 -100 30 {}
 T {VBN} -95 24 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=VCMX dir=in}
+L 4 -120 60 -100 60 {}
+T {VCMX} -95 54 0 0 0.15 0.15 {}
 B 5 117.5 -2.5 122.5 2.5 {name=VBPA dir=out}
 L 4 100 0 120 0 {}
 T {VBPA} 95 -6 0 1 0.15 0.15 {}

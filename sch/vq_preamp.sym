@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -90 100 -90 {}
-L 4 100 -90 100 90 {}
-L 4 100 90 -100 90 {}
-L 4 -100 90 -100 -90 {}
+L 4 100 -90 100 120 {}
+L 4 100 120 -100 120 {}
+L 4 -100 120 -100 -90 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=INP dir=in}
 L 4 -120 -30 -100 -30 {}
 T {INP} -95 -36 0 0 0.15 0.15 {}
@@ -29,11 +29,14 @@ T {VBN} -95 24 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=VBPA dir=in}
 L 4 -120 60 -100 60 {}
 T {VBPA} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=RSTB dir=in}
+L 4 -120 90 -100 90 {}
+T {RSTB} -95 84 0 0 0.15 0.15 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=VDD dir=inout}
 L 4 0 -110 0 -90 {}
 T {VDD} 5 -81 0 0 0.15 0.15 {}
-B 5 -2.5 107.5 2.5 112.5 {name=VSS dir=inout}
-L 4 0 110 0 90 {}
-T {VSS} 5 69 0 0 0.15 0.15 {}
+B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
+L 4 0 140 0 120 {}
+T {VSS} 5 99 0 0 0.15 0.15 {}
 T {@symname} -40 -10 0 0 0.2 0.2 {}
 T {@name} 105 -110 0 0 0.2 0.2 {}

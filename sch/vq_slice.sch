@@ -69,8 +69,9 @@ C {devices/lab_pin.sym} 520 -200 0 1 {name=l53 sig_type=std_logic lab=PP}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l54 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 280 -170 0 0 {name=l55 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l56 sig_type=std_logic lab=VBPA}
+C {devices/lab_pin.sym} 280 -110 0 0 {name=l56a sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 400 -310 0 1 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -90 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 400 -60 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {vq_trimdac.sym} 400 200 0 0 {name=XTRIM}
 C {devices/lab_pin.sym} 280 140 0 0 {name=l59 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 280 170 0 0 {name=l60 sig_type=std_logic lab=T1}
