@@ -32,9 +32,9 @@ vtail tail 0 0.25
 * coupling capacitor starts discharged: X at the input level
 .ic v(x)=0.6
 
-* one switch 1 to 3 transmission gate at mid-rail, on, 10 mV across
-xtgn tg_a vdd tg_b vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtgp tg_b vss tg_a vdd sg13_lv_pmos w=8u l=0.3u ng=1 m=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* one input or tap transmission gate at mid-rail, on, 10 mV across
+xtgn tg_a vdd tg_b vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1 as=1.36p ad=0.68p ps=8.68u pd=4.34u
+xtgp tg_b vss tg_a vdd sg13_lv_pmos w=4u l=0.3u ng=1 m=1 as=0.68p ad=1.36p ps=4.34u pd=8.68u
 vtga tg_a 0 0.6
 vtgb tg_b 0 0.59
 

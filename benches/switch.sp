@@ -1,10 +1,11 @@
-vq_subtractor transmission gate resistance and the residual it leaves at 20 MHz
-* Measured here: the on-resistance of the four gates on the real cell (DC
-* sweep), Cb from a lone 9.1 x 9.1 um cap_cmim under a ramp, alpha from the
-* pair's hold phase, and the pair's X error and gate drops at the end of each
-* PH2 under a full-scale 20 MHz sine. Taken as given: f, A and the estimate
-* residual = R x Cb x (1 - alpha) x 2 pi f A.
-.param vcmx=0.78 ftone=20meg amplitude=0.3
+vq_subtractor refresh fixed point, tracking gain, gate resistance and the X error at a 20 MHz crossing
+* k is the gain of the refresh's fixed point, X = VCMX + k (VIN - TAP), read
+* from two pairs held at a constant input: one at full scale and one 50 mV
+* from the threshold. Alpha comes from a pair under a full-scale 20 MHz tone,
+* across the PH1 windows, and the same pair gives the X error where the
+* input crosses the tap. The residual is the estimate R x Cpb x dVIN/dt, with
+* Cpb taken from k and Cb, and R the input and X gates in series.
+.param vcmx=0.78 ftone=20meg amplitude=0.3 near=0.05
 
 * supply
 vvdd vdd 0 {vdd}
@@ -36,12 +37,11 @@ vin_x vin_xin 0 0.6
 xxs vin_xin vin_xin vcmx_x x_x vdd 0 vdd 0 vdd vss vq_subtractor
 
 * Cb alone, ramped at 10 mV/ns
-xcbref cbtop 0 cap_cmim w=9.1e-6 l=9.1e-6 m=1
-vcbref cbtop 0 pwl(0 0 100n 1)
+xcbref cbtop 0 cap_cmim w=13.5e-6 l=13.5e-6 m=1
+vcbref cbtop 0 pwl(0 0 200n 2)
 
-* transient: one subtractor pair of slice 7
-vtapp tapp 0 0.6
-vtapm tapm 0 0.6
+* common lines
+vtap tap 0 0.6
 vvcmx vcmx_src 0 {vcmx}
 rvcmx vcmx_src vcmx 100
 
@@ -67,21 +67,55 @@ vinp inp_src 0 sin(0.6 {amplitude} {ftone} 0 0 -87.84)
 vinm inm_src 0 sin(0.6 {-amplitude} {ftone} 0 0 -87.84)
 rinp inp_src vinp 25
 rinm inm_src vinm 25
-
-xsp vinp tapp vcmx xp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
-xsm vinm tapm vcmx xm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsp vinp tap vcmx xp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsm vinm tap vcmx xm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
 xpre xp xm pp pm vbn vbpa vdd vdd vss vq_preamp
-* latch and trim DAC inputs
+
+* constant input at full scale
+vfp fp_src 0 {0.6 + amplitude}
+vfm fm_src 0 {0.6 - amplitude}
+rfp fp_src vfp 25
+rfm fm_src vfm 25
+xsfp vfp tap vcmx xfp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsfm vfm tap vcmx xfm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xpref xfp xfm fpp fpm vbn vbpa vdd vdd vss vq_preamp
+
+* constant input near the threshold
+vnp np_src 0 {0.6 + near}
+vnm nm_src 0 {0.6 - near}
+rnp np_src vnp 25
+rnm nm_src vnm 25
+xsnp vnp tap vcmx xnp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsnm vnm tap vcmx xnm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xpren xnp xnm npp npm vbn vbpa vdd vdd vss vq_preamp
+
+* latch and trim DAC inputs, X wire as in the slice
 cpp pp 0 10f
 cpm pm 0 10f
+cfpp fpp 0 10f
+cfpm fpm 0 10f
+cnpp npp 0 10f
+cnpm npm 0 10f
+cwxp xp 0 2f
+cwxm xm 0 2f
+cwxfp xfp 0 2f
+cwxfm xfm 0 2f
+cwxnp xnp 0 2f
+cwxnm xnm 0 2f
 
-* Cc preset to its settled charge, X = VIN - TAP + VCMX at t = 0
-.ic v(xp)=0.4802 v(xm)=1.0798
+* X preset near its fixed point with k = 0.975, buckets at their PH1 charge
+* Without the bucket presets the first PH2 dumps the floating plates' operating
+* point onto X, and at slow its common mode takes over 200 ns to come back.
+.ic v(xp)={vcmx - 0.975 * amplitude} v(xm)={vcmx + 0.975 * amplitude}
+.ic v(xfp)={vcmx + 0.975 * amplitude} v(xfm)={vcmx - 0.975 * amplitude}
+.ic v(xnp)={vcmx + 0.975 * near} v(xnm)={vcmx - 0.975 * near}
+.ic v(xsp.a)=0.6 v(xsm.a)=0.6 v(xsfp.a)=0.6 v(xsfm.a)=0.6 v(xsnp.a)=0.6 v(xsnm.a)=0.6
+.ic v(xsp.b)={vcmx} v(xsm.b)={vcmx} v(xsfp.b)={vcmx} v(xsfm.b)={vcmx} v(xsnp.b)={vcmx} v(xsnm.b)={vcmx}
 
 * With both phases low at t = 0 the bucket and X nodes float, and at -40 C the
-* operating point fails gmin stepping. A 10 pA/V shunt on every node gives them
+* operating point fails gmin stepping. A 1 pA/V shunt on every node gives them
 * a DC solution and moves X by under 0.1 mV over a hold.
-.option rshunt=1e11
+.option rshunt=1e12
 
 .control
 set noaskquit
@@ -108,6 +142,7 @@ end
 if ron_x_kohm > ron_max_kohm
   let ron_max_kohm = ron_x_kohm
 end
+
 * level at each maximum
 let ron_input_at_v = vecmax((r_input ge vecmax(r_input)) * v(cmin))
 let ron_tap_at_v = vecmax((r_tap ge vecmax(r_tap)) * v(cmin))
@@ -123,52 +158,69 @@ echo ron_x_at_v = $&ron_x_at_v
 set ron_input = $&ron_input_kohm
 set ron_x = $&ron_x_kohm
 
-tran 20p 100n
+tran 20p 200n
 
 * samples on a uniform 20 ps grid
 let cb_current = -i(vcbref)
 let x_pair = v(xp) - v(xm)
 let in_pair = v(vinp) - v(vinm)
-let tap_pair = v(tapp) - v(tapm)
+let x_full = v(xfp) - v(xfm)
+let x_near = v(xnp) - v(xnm)
 let input_gate_drop = v(vinp) - v(xsp.a)
 let x_gate_drop = v(xsp.b) - v(xp)
-linearize x_pair in_pair tap_pair input_gate_drop x_gate_drop cb_current
+linearize x_pair in_pair x_full x_near cb_current input_gate_drop x_gate_drop
 let grid = time[1] - time[0]
 
-let n_start = floor(10n / grid + 0.5)
-let n_stop = floor(90n / grid + 0.5)
+let n_start = floor(20n / grid + 0.5)
+let n_stop = floor(180n / grid + 0.5)
 let cb_ff = mean(cb_current[n_start,n_stop]) / 1e7 * 1e15
 echo cb_ff = $&cb_ff
 set cb_ff = $&cb_ff
+
+* fixed point, read at the end of the last PH1, when X has been held
+* The near pair converges slowest (about ten refreshes a decade at slow), so
+* its change over the last refresh is printed beside it.
+let n_end = floor(196.3n / grid + 0.5)
+let n_prev = floor(192.3n / grid + 0.5)
+let k = x_full[n_end] / (2 * 0.3)
+let k_near = x_near[n_end] / (2 * 0.05)
+let k_near_drift = (x_near[n_end] - x_near[n_prev]) / (2 * 0.05)
+echo k = $&k
+echo k_near = $&k_near
+echo k_near_drift = $&k_near_drift
 
 * hold-phase gain: differential X against differential input across the PH1
 * window (X isolated) with the largest input step, 50 to 100 ns
 let alpha_tran = 0
 let input_step = 0
-let k = 12
-while k < 24
-  let n_start = floor((2.3n + 4n * k) / grid + 0.5)
-  let n_stop = floor((4.3n + 4n * k) / grid + 0.5)
+let period = 12
+while period < 24
+  let n_start = floor((2.3n + 4n * period) / grid + 0.5)
+  let n_stop = floor((4.3n + 4n * period) / grid + 0.5)
   let step = in_pair[n_stop] - in_pair[n_start]
   if abs(step) > input_step
     let input_step = abs(step)
     let alpha_tran = (x_pair[n_stop] - x_pair[n_start]) / step
   end
-  let k = k + 1
+  let period = period + 1
 end
 echo alpha_tran = $&alpha_tran
+let memory = alpha_tran - k
+let memory_near = alpha_tran - k_near
+echo memory = $&memory
+echo memory_near = $&memory_near
 
-* X error and gate drops at the end of each PH2, 50 to 100 ns
-* The largest X error is mostly a gain below one, Cb / (Cb + junctions on B),
-* which leaves the threshold alone; the error at the PH2 end where the input
-* crosses the tap (62.2 ns) is what slice 7 sees as a threshold shift.
+* X error at the end of each PH2, 50 to 100 ns
+* The largest error is mostly the gain k below one, which leaves the threshold
+* alone. The error at the PH2 end where the input crosses the tap (62.2 ns) is
+* what slice 7 sees as a threshold shift.
 let x_error_mv = 0
 let input_drop_mv = 0
 let series_drop_mv = 0
-let k = 12
-while k < 25
-  let n = floor((2.2n + 4n * k) / grid + 0.5)
-  let error = abs(x_pair[n] - in_pair[n] + tap_pair[n]) * 1000
+let period = 12
+while period < 25
+  let n = floor((2.2n + 4n * period) / grid + 0.5)
+  let error = abs(x_pair[n] - in_pair[n]) * 1000
   if error > x_error_mv
     let x_error_mv = error
   end
@@ -180,22 +232,20 @@ while k < 25
   if drop > series_drop_mv
     let series_drop_mv = drop
   end
-  let k = k + 1
+  let period = period + 1
 end
 let n = floor(62.2n / grid + 0.5)
-let x_error_crossing_mv = (x_pair[n] - in_pair[n] + tap_pair[n]) * 1000
+let x_error_crossing_mv = (x_pair[n] - in_pair[n]) * 1000
 echo x_error_mv = $&x_error_mv
 echo x_error_crossing_mv = $&x_error_crossing_mv
 echo input_drop_mv = $&input_drop_mv
 echo series_drop_mv = $&series_drop_mv
 
-* residual at the steepest point of the tone
-* The PH2 loop holds the input and X gates in series, so the second figure
-* counts both.
+* residual at the steepest point of the tone, one side
+let cpb_ff = $cb_ff * (1 - k) / k
 let slope = 2 * 3.14159265 * 20e6 * 0.3
-let residual_mv = $ron_input * 1e3 * $cb_ff * 1e-15 * (1 - alpha_tran) * slope * 1000
-let residual_series_mv = ($ron_input + $ron_x) * 1e3 * $cb_ff * 1e-15 * (1 - alpha_tran) * slope * 1000
+let residual_mv = ($ron_input + $ron_x) * 1e3 * cpb_ff * 1e-15 * slope * 1000
+echo cpb_ff = $&cpb_ff
 echo residual_mv = $&residual_mv
-echo residual_series_mv = $&residual_series_mv
 .endc
 .end
