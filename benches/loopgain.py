@@ -44,6 +44,13 @@ LOOPS = {
         "drain": ("DA", "DB"),
         "check": ("replica_drop", "v(vdd) - v(xdut.xgain.da)", 0.15, 0.45),
     },
+    "vcmx": {
+        "cell": "vq_vcmx",
+        "output": "VCMX",
+        "gate": "VCMX",
+        "drain": "VCMX",
+        "check": ("vcmx_error", "v(vcmx) - v(xdut.cmref)", -0.03, 0.02),
+    },
 }
 
 # column of fifteen slices on the bias lines

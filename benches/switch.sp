@@ -5,7 +5,7 @@ vq_subtractor refresh fixed point, tracking gain, gate resistance and the X erro
 * across the PH1 windows, and the same pair gives the X error where the
 * input crosses the tap. The residual is the estimate R x Cpb x dVIN/dt, with
 * Cpb taken from k and Cb, and R the input and X gates in series.
-.param vcmx=0.78 ftone=20meg amplitude=0.3 near=0.05
+.param vcmx=0.80 ftone=20meg amplitude=0.3 near=0.05
 
 * supply
 vvdd vdd 0 {vdd}
@@ -89,6 +89,11 @@ xsnp vnp tap vcmx xnp ph1 ph1b ph2 ph2b vdd vss vq_subtractor
 xsnm vnm tap vcmx xnm ph1 ph1b ph2 ph2b vdd vss vq_subtractor
 xpren xnp xnm npp npm vbn vbpa vdd vdd vss vq_preamp
 
+* the near pair again, X preset 20 mV off its fixed point on each side
+xsep vnp tap vcmx xep ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xsem vnm tap vcmx xem ph1 ph1b ph2 ph2b vdd vss vq_subtractor
+xpree xep xem epp epm vbn vbpa vdd vdd vss vq_preamp
+
 * latch and trim DAC inputs, X wire as in the slice
 cpp pp 0 10f
 cpm pm 0 10f
@@ -96,12 +101,16 @@ cfpp fpp 0 10f
 cfpm fpm 0 10f
 cnpp npp 0 10f
 cnpm npm 0 10f
+cepp epp 0 10f
+cepm epm 0 10f
 cwxp xp 0 2f
 cwxm xm 0 2f
 cwxfp xfp 0 2f
 cwxfm xfm 0 2f
 cwxnp xnp 0 2f
 cwxnm xnm 0 2f
+cwxep xep 0 2f
+cwxem xem 0 2f
 
 * X preset near its fixed point with k = 0.975, buckets at their PH1 charge
 * Without the bucket presets the first PH2 dumps the floating plates' operating
@@ -109,6 +118,8 @@ cwxnm xnm 0 2f
 .ic v(xp)={vcmx - 0.975 * amplitude} v(xm)={vcmx + 0.975 * amplitude}
 .ic v(xfp)={vcmx + 0.975 * amplitude} v(xfm)={vcmx - 0.975 * amplitude}
 .ic v(xnp)={vcmx + 0.975 * near} v(xnm)={vcmx - 0.975 * near}
+.ic v(xep)={vcmx + 0.975 * near + 0.02} v(xem)={vcmx - 0.975 * near - 0.02}
+.ic v(xsep.a)=0.6 v(xsem.a)=0.6 v(xsep.b)={vcmx} v(xsem.b)={vcmx}
 .ic v(xsp.a)=0.6 v(xsm.a)=0.6 v(xsfp.a)=0.6 v(xsfm.a)=0.6 v(xsnp.a)=0.6 v(xsnm.a)=0.6
 .ic v(xsp.b)={vcmx} v(xsm.b)={vcmx} v(xsfp.b)={vcmx} v(xsfm.b)={vcmx} v(xsnp.b)={vcmx} v(xsnm.b)={vcmx}
 
@@ -166,9 +177,10 @@ let x_pair = v(xp) - v(xm)
 let in_pair = v(vinp) - v(vinm)
 let x_full = v(xfp) - v(xfm)
 let x_near = v(xnp) - v(xnm)
+let x_offset = v(xep) - v(xem) - x_near
 let input_gate_drop = v(vinp) - v(xsp.a)
 let x_gate_drop = v(xsp.b) - v(xp)
-linearize x_pair in_pair x_full x_near cb_current input_gate_drop x_gate_drop
+linearize x_pair in_pair x_full x_near x_offset cb_current input_gate_drop x_gate_drop
 let grid = time[1] - time[0]
 
 let n_start = floor(20n / grid + 0.5)
@@ -188,6 +200,13 @@ let k_near_drift = (x_near[n_end] - x_near[n_prev]) / (2 * 0.05)
 echo k = $&k
 echo k_near = $&k_near
 echo k_near_drift = $&k_near_drift
+
+* share of an error on X removed a refresh, from the offset pair's distance to
+* the near pair, after the first refresh and four refreshes later
+let n_first = floor(4.3n / grid + 0.5)
+let n_fifth = floor(20.3n / grid + 0.5)
+let convergence = 1 - (x_offset[n_fifth] / x_offset[n_first]) ^ 0.25
+echo convergence = $&convergence
 
 * hold-phase gain: differential X against differential input across the PH1
 * window (X isolated) with the largest input step, 50 to 100 ns
