@@ -1,15 +1,17 @@
-vq_clkgen, vq_clklocal and vq_c2c at 1 GHz
+vq_clkgen, vq_clklocal and vq_c2c at 1 GHz, fifteen slices on the spines
 .param vcm={vdd-0.15}
 .param vin=5m
 * latch tail unit current, about 0.7 V of swing in place of the swing loop
 .param iunit=10u
+.option rshunt=1e12
 
 * supplies, split for the current figures
-vddgen vddgen 0 {vdd}
-vddloc vddloc 0 {vdd}
-vddc2c vddc2c 0 {vdd}
-vddlat vddlat 0 {vdd}
+vgen vddgen 0 {vdd}
+vloc vddloc 0 {vdd}
+vc2c vddc2c 0 {vdd}
+vlat vddlat 0 {vdd}
 vvss vss 0 0
+vref ref 0 0.6
 
 * clock pins, 30 ps edges through 50 ohm
 vclk clks 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
@@ -20,242 +22,170 @@ vph2 ph2s 0 pulse(0 {vdd} 3.235n 30p 30p 1.87n 4n)
 rph1 ph1s ph1 50
 rph2 ph2s ph2 50
 
-xgen clk ph1 ph2 clkt_d clkc_d ph1t ph1c ph2t ph2c vddgen vss vq_clkgen
+* the regeneration spine is the CLK pin's own wire, so CLKT of vq_clkgen lands on the pin
+xgen clk ph1 ph2 clk clkc ph1t0 ph1c0 ph2t0 ph2c0 vddgen vss vq_clkgen
 
-* phase lines: fifteen subtractor gate pairs and 1 mm of wire
-cph1t ph1t 0 350f
-cph1c ph1c 0 350f
-cph2t ph2t 0 350f
-cph2c ph2c 0 350f
+* One slice's share of the column: 67 um of each line (Metal3, 1 um wide, 0.088 ohm/sq,
+* 0.2 fF/um), its two subtractors on the phase lines, the latch's regeneration switch on
+* the spine and the local clock gates with their loads.
+.subckt column_slice clkt_in clkt ph1t_in ph1t ph1c_in ph1c ph2t_in ph2t ph2c_in ph2c
++ lckb rstb ckd ckdb vddloc vddlat ref vss
+rclkt clkt_in clkt 5.9
+cclkt clkt 0 13.3f
+rph1t ph1t_in ph1t 5.9
+cph1t ph1t 0 13.3f
+rph1c ph1c_in ph1c 5.9
+cph1c ph1c 0 13.3f
+rph2t ph2t_in ph2t 5.9
+cph2t ph2t 0 13.3f
+rph2c ph2c_in ph2c 5.9
+cph2c ph2c 0 13.3f
+xsp ref ref ref xp ph1t ph1c ph2t ph2c vddlat vss vq_subtractor
+xsm ref ref ref xm ph1t ph1c ph2t ph2c vddlat vss vq_subtractor
+xloc clkt lckb rstb ckd ckdb vddloc vss vq_clklocal
+* latch switch gates and 15 um of local wire
+clck clkt 0 6f
+clckb lckb 0 9f
+crstb rstb 0 5f
+cckdb ckdb 0 6f
+.ends
 
-* spines: 1 mm of Metal3, 1 um wide, 0.088 ohm/sq and 0.2 fF/um, one section a slice
-rclkt0 clkt_d clkt0 5.9
-cclkt0 clkt0 0 13.3f
-rclkt1 clkt0 clkt1 5.9
-cclkt1 clkt1 0 13.3f
-rclkt2 clkt1 clkt2 5.9
-cclkt2 clkt2 0 13.3f
-rclkt3 clkt2 clkt3 5.9
-cclkt3 clkt3 0 13.3f
-rclkt4 clkt3 clkt4 5.9
-cclkt4 clkt4 0 13.3f
-rclkt5 clkt4 clkt5 5.9
-cclkt5 clkt5 0 13.3f
-rclkt6 clkt5 clkt6 5.9
-cclkt6 clkt6 0 13.3f
-rclkt7 clkt6 clkt7 5.9
-cclkt7 clkt7 0 13.3f
-rclkt8 clkt7 clkt8 5.9
-cclkt8 clkt8 0 13.3f
-rclkt9 clkt8 clkt9 5.9
-cclkt9 clkt9 0 13.3f
-rclkt10 clkt9 clkt10 5.9
-cclkt10 clkt10 0 13.3f
-rclkt11 clkt10 clkt11 5.9
-cclkt11 clkt11 0 13.3f
-rclkt12 clkt11 clkt12 5.9
-cclkt12 clkt12 0 13.3f
-rclkt13 clkt12 clkt13 5.9
-cclkt13 clkt13 0 13.3f
-rclkt14 clkt13 clkt14 5.9
-cclkt14 clkt14 0 13.3f
-rclkc0 clkc_d clkc0 5.9
-cclkc0 clkc0 0 13.3f
-rclkc1 clkc0 clkc1 5.9
-cclkc1 clkc1 0 13.3f
-rclkc2 clkc1 clkc2 5.9
-cclkc2 clkc2 0 13.3f
-rclkc3 clkc2 clkc3 5.9
-cclkc3 clkc3 0 13.3f
-rclkc4 clkc3 clkc4 5.9
-cclkc4 clkc4 0 13.3f
-rclkc5 clkc4 clkc5 5.9
-cclkc5 clkc5 0 13.3f
-rclkc6 clkc5 clkc6 5.9
-cclkc6 clkc6 0 13.3f
-rclkc7 clkc6 clkc7 5.9
-cclkc7 clkc7 0 13.3f
-rclkc8 clkc7 clkc8 5.9
-cclkc8 clkc8 0 13.3f
-rclkc9 clkc8 clkc9 5.9
-cclkc9 clkc9 0 13.3f
-rclkc10 clkc9 clkc10 5.9
-cclkc10 clkc10 0 13.3f
-rclkc11 clkc10 clkc11 5.9
-cclkc11 clkc11 0 13.3f
-rclkc12 clkc11 clkc12 5.9
-cclkc12 clkc12 0 13.3f
-rclkc13 clkc12 clkc13 5.9
-cclkc13 clkc13 0 13.3f
-rclkc14 clkc13 clkc14 5.9
-cclkc14 clkc14 0 13.3f
+* slices 0 to 13 load the lines; slice 14 at the far end holds the real latch and converter
+xcol0 clk clkt1 ph1t0 ph1t1 ph1c0 ph1c1 ph2t0 ph2t1 ph2c0 ph2c1
++ lckb0 rstb0 ckd0 ckdb0 vddloc vddlat ref vss column_slice
+xcol1 clkt1 clkt2 ph1t1 ph1t2 ph1c1 ph1c2 ph2t1 ph2t2 ph2c1 ph2c2
++ lckb1 rstb1 ckd1 ckdb1 vddloc vddlat ref vss column_slice
+xcol2 clkt2 clkt3 ph1t2 ph1t3 ph1c2 ph1c3 ph2t2 ph2t3 ph2c2 ph2c3
++ lckb2 rstb2 ckd2 ckdb2 vddloc vddlat ref vss column_slice
+xcol3 clkt3 clkt4 ph1t3 ph1t4 ph1c3 ph1c4 ph2t3 ph2t4 ph2c3 ph2c4
++ lckb3 rstb3 ckd3 ckdb3 vddloc vddlat ref vss column_slice
+xcol4 clkt4 clkt5 ph1t4 ph1t5 ph1c4 ph1c5 ph2t4 ph2t5 ph2c4 ph2c5
++ lckb4 rstb4 ckd4 ckdb4 vddloc vddlat ref vss column_slice
+xcol5 clkt5 clkt6 ph1t5 ph1t6 ph1c5 ph1c6 ph2t5 ph2t6 ph2c5 ph2c6
++ lckb5 rstb5 ckd5 ckdb5 vddloc vddlat ref vss column_slice
+xcol6 clkt6 clkt7 ph1t6 ph1t7 ph1c6 ph1c7 ph2t6 ph2t7 ph2c6 ph2c7
++ lckb6 rstb6 ckd6 ckdb6 vddloc vddlat ref vss column_slice
+xcol7 clkt7 clkt8 ph1t7 ph1t8 ph1c7 ph1c8 ph2t7 ph2t8 ph2c7 ph2c8
++ lckb7 rstb7 ckd7 ckdb7 vddloc vddlat ref vss column_slice
+xcol8 clkt8 clkt9 ph1t8 ph1t9 ph1c8 ph1c9 ph2t8 ph2t9 ph2c8 ph2c9
++ lckb8 rstb8 ckd8 ckdb8 vddloc vddlat ref vss column_slice
+xcol9 clkt9 clkt10 ph1t9 ph1t10 ph1c9 ph1c10 ph2t9 ph2t10 ph2c9 ph2c10
++ lckb9 rstb9 ckd9 ckdb9 vddloc vddlat ref vss column_slice
+xcol10 clkt10 clkt11 ph1t10 ph1t11 ph1c10 ph1c11 ph2t10 ph2t11 ph2c10 ph2c11
++ lckb10 rstb10 ckd10 ckdb10 vddloc vddlat ref vss column_slice
+xcol11 clkt11 clkt12 ph1t11 ph1t12 ph1c11 ph1c12 ph2t11 ph2t12 ph2c11 ph2c12
++ lckb11 rstb11 ckd11 ckdb11 vddloc vddlat ref vss column_slice
+xcol12 clkt12 clkt13 ph1t12 ph1t13 ph1c12 ph1c13 ph2t12 ph2t13 ph2c12 ph2c13
++ lckb12 rstb12 ckd12 ckdb12 vddloc vddlat ref vss column_slice
+xcol13 clkt13 clkt14 ph1t13 ph1t14 ph1c13 ph1c14 ph2t13 ph2t14 ph2c13 ph2c14
++ lckb13 rstb13 ckd13 ckdb13 vddloc vddlat ref vss column_slice
+xcol14 clkt14 clkt15 ph1t14 ph1t15 ph1c14 ph1c15 ph2t14 ph2t15 ph2c14 ph2c15
++ lckb14 rstb14 ckd14 ckdb14 vddloc vddlat ref vss column_slice
 
-* slices 0 to 13: latch switch and converter clock gates as capacitors
-xloc0 clkt0 clkc0 lck0 lckb0 rstb0 ckd0 ckdb0 vddloc vss vq_clklocal
-clck0 lck0 0 6f
-clckb0 lckb0 0 6f
-crstb0 rstb0 0 2f
-cckd0 ckd0 0 2f
-cckdb0 ckdb0 0 2f
-xloc1 clkt1 clkc1 lck1 lckb1 rstb1 ckd1 ckdb1 vddloc vss vq_clklocal
-clck1 lck1 0 6f
-clckb1 lckb1 0 6f
-crstb1 rstb1 0 2f
-cckd1 ckd1 0 2f
-cckdb1 ckdb1 0 2f
-xloc2 clkt2 clkc2 lck2 lckb2 rstb2 ckd2 ckdb2 vddloc vss vq_clklocal
-clck2 lck2 0 6f
-clckb2 lckb2 0 6f
-crstb2 rstb2 0 2f
-cckd2 ckd2 0 2f
-cckdb2 ckdb2 0 2f
-xloc3 clkt3 clkc3 lck3 lckb3 rstb3 ckd3 ckdb3 vddloc vss vq_clklocal
-clck3 lck3 0 6f
-clckb3 lckb3 0 6f
-crstb3 rstb3 0 2f
-cckd3 ckd3 0 2f
-cckdb3 ckdb3 0 2f
-xloc4 clkt4 clkc4 lck4 lckb4 rstb4 ckd4 ckdb4 vddloc vss vq_clklocal
-clck4 lck4 0 6f
-clckb4 lckb4 0 6f
-crstb4 rstb4 0 2f
-cckd4 ckd4 0 2f
-cckdb4 ckdb4 0 2f
-xloc5 clkt5 clkc5 lck5 lckb5 rstb5 ckd5 ckdb5 vddloc vss vq_clklocal
-clck5 lck5 0 6f
-clckb5 lckb5 0 6f
-crstb5 rstb5 0 2f
-cckd5 ckd5 0 2f
-cckdb5 ckdb5 0 2f
-xloc6 clkt6 clkc6 lck6 lckb6 rstb6 ckd6 ckdb6 vddloc vss vq_clklocal
-clck6 lck6 0 6f
-clckb6 lckb6 0 6f
-crstb6 rstb6 0 2f
-cckd6 ckd6 0 2f
-cckdb6 ckdb6 0 2f
-xloc7 clkt7 clkc7 lck7 lckb7 rstb7 ckd7 ckdb7 vddloc vss vq_clklocal
-clck7 lck7 0 6f
-clckb7 lckb7 0 6f
-crstb7 rstb7 0 2f
-cckd7 ckd7 0 2f
-cckdb7 ckdb7 0 2f
-xloc8 clkt8 clkc8 lck8 lckb8 rstb8 ckd8 ckdb8 vddloc vss vq_clklocal
-clck8 lck8 0 6f
-clckb8 lckb8 0 6f
-crstb8 rstb8 0 2f
-cckd8 ckd8 0 2f
-cckdb8 ckdb8 0 2f
-xloc9 clkt9 clkc9 lck9 lckb9 rstb9 ckd9 ckdb9 vddloc vss vq_clklocal
-clck9 lck9 0 6f
-clckb9 lckb9 0 6f
-crstb9 rstb9 0 2f
-cckd9 ckd9 0 2f
-cckdb9 ckdb9 0 2f
-xloc10 clkt10 clkc10 lck10 lckb10 rstb10 ckd10 ckdb10 vddloc vss vq_clklocal
-clck10 lck10 0 6f
-clckb10 lckb10 0 6f
-crstb10 rstb10 0 2f
-cckd10 ckd10 0 2f
-cckdb10 ckdb10 0 2f
-xloc11 clkt11 clkc11 lck11 lckb11 rstb11 ckd11 ckdb11 vddloc vss vq_clklocal
-clck11 lck11 0 6f
-clckb11 lckb11 0 6f
-crstb11 rstb11 0 2f
-cckd11 ckd11 0 2f
-cckdb11 ckdb11 0 2f
-xloc12 clkt12 clkc12 lck12 lckb12 rstb12 ckd12 ckdb12 vddloc vss vq_clklocal
-clck12 lck12 0 6f
-clckb12 lckb12 0 6f
-crstb12 rstb12 0 2f
-cckd12 ckd12 0 2f
-cckdb12 ckdb12 0 2f
-xloc13 clkt13 clkc13 lck13 lckb13 rstb13 ckd13 ckdb13 vddloc vss vq_clklocal
-clck13 lck13 0 6f
-clckb13 lckb13 0 6f
-crstb13 rstb13 0 2f
-cckd13 ckd13 0 2f
-cckdb13 ckdb13 0 2f
-
-* slice 14, far end: real latch and converter
-xloc14 clkt14 clkc14 lck14 lckb14 rstb14 ckd14 ckdb14 vddloc vss vq_clklocal
 ibias vddlat vbn 10u
 xmbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ilat vddlat vbl {iunit}
 xmlat vbl vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input difference flips at each fall of CLK, positive before even edges
-vinp inps 0 pulse({vcm-vin/2} {vcm+vin/2} 1.52n 30p 30p 970p 2n)
-vinm inms 0 pulse({vcm+vin/2} {vcm-vin/2} 1.52n 30p 30p 970p 2n)
+* latch input, changed just after each CLK fall; signs by edge: + + - - + + - + - + - +
+vinp inps 0 pwl(0 {vcm+vin/2} 1.52n {vcm+vin/2} 1.55n {vcm+vin/2} 2.52n {vcm+vin/2} 2.55n {vcm-vin/2} 3.52n {vcm-vin/2} 3.55n {vcm-vin/2} 4.52n {vcm-vin/2} 4.55n {vcm+vin/2} 5.52n {vcm+vin/2} 5.55n {vcm+vin/2} 6.52n {vcm+vin/2} 6.55n {vcm-vin/2} 7.52n {vcm-vin/2} 7.55n {vcm+vin/2} 8.52n {vcm+vin/2} 8.55n {vcm-vin/2} 9.52n {vcm-vin/2} 9.55n {vcm+vin/2} 10.52n {vcm+vin/2} 10.55n {vcm-vin/2} 11.52n {vcm-vin/2} 11.55n {vcm+vin/2})
+vinm inms 0 pwl(0 {vcm-vin/2} 1.52n {vcm-vin/2} 1.55n {vcm-vin/2} 2.52n {vcm-vin/2} 2.55n {vcm+vin/2} 3.52n {vcm+vin/2} 3.55n {vcm+vin/2} 4.52n {vcm+vin/2} 4.55n {vcm-vin/2} 5.52n {vcm-vin/2} 5.55n {vcm-vin/2} 6.52n {vcm-vin/2} 6.55n {vcm+vin/2} 7.52n {vcm+vin/2} 7.55n {vcm-vin/2} 8.52n {vcm-vin/2} 8.55n {vcm+vin/2} 9.52n {vcm+vin/2} 9.55n {vcm-vin/2} 10.52n {vcm-vin/2} 10.55n {vcm+vin/2} 11.52n {vcm+vin/2} 11.55n {vcm-vin/2})
 rinp inps inp 2k
 rinm inms inm 2k
-xlat inp inm lck14 lckb14 rstb14 vbl outp outm vddlat vss vq_latch
+xlat inp inm clkt15 lckb14 rstb14 vbl outp outm vddlat vss vq_latch
+* latch output wire, 2 fF a side
+cwirep outp 0 2f
+cwirem outm 0 2f
 xc2c outp outm ckd14 ckdb14 vbn d vddc2c vss vq_c2c
 cd d 0 20f
 
-.tran 1p 12.2n
+.tran 1p 13.2n
 
-* splitter skew at the drivers, both edges
-.meas tran skew_r trig v(clkt_d) val={vdd/2} rise=1 td=6n targ v(clkc_d) val={vdd/2} fall=1 td=6n
-.meas tran skew_f trig v(clkt_d) val={vdd/2} fall=1 td=6n targ v(clkc_d) val={vdd/2} rise=1 td=6n
-.meas tran skew_ps param='max(abs(skew_r), abs(skew_f))*1e12'
-
-* far slice clocks
-.meas tran t_lck trig v(clk) val={vdd/2} rise=1 td=6n targ v(lck14) val={vdd/2} rise=1 td=6n
+* CLK pin to the far regeneration switch and its complement
+.meas tran t_lck trig v(clk) val={vdd/2} rise=1 td=6n targ v(clkt15) val={vdd/2} rise=1 td=6n
 .meas tran clk_to_lck_ps param='t_lck*1e12'
+.meas tran t_lck_fall trig v(clk) val={vdd/2} fall=1 td=6n targ v(clkt15) val={vdd/2} fall=1 td=6n
+.meas tran clk_to_lck_fall_ps param='t_lck_fall*1e12'
+.meas tran t_lckb trig v(clk) val={vdd/2} rise=1 td=6n targ v(lckb14) val={vdd/2} fall=1 td=6n
+.meas tran clk_to_lckb_ps param='t_lckb*1e12'
+
+* clock order after the CLK fall: converter closes, then tracking, then reset
+.meas tran t_close trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(ckdb14) val={vdd/2} rise=1 td=6.5n
+.meas tran close_ps param='t_close*1e12'
+.meas tran t_track trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(lckb14) val={vdd/2} rise=1 td=6.5n
+.meas tran track_start_ps param='t_track*1e12'
+.meas tran close_to_track_ps param='(t_track-t_close)*1e12'
+.meas tran t_reset_start trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(rstb14) val={vdd/2} fall=1 td=6.5n
+.meas tran reset_start_ps param='t_reset_start*1e12'
 .meas tran t_reset trig v(rstb14) val={vdd/2} fall=1 td=6.5n targ v(rstb14) val={vdd/2} rise=1 td=6.5n
 .meas tran reset_ps param='t_reset*1e12'
-.meas tran t_close trig v(ckd14) val={vdd/2} fall=1 td=6.5n targ v(lckb14) val={vdd/2} rise=1 td=6.5n
-.meas tran close_to_track_ps param='t_close*1e12'
-
-* far slice tracking window, start after the CLK fall and end after the CLK rise
 .meas tran t_window integ par('v(lckb14) > vdd/2 ? 1 : 0') from=8n to=9n
 .meas tran track_window_ps param='t_window*1e12'
-.meas tran t_track_start trig v(clk) val={vdd/2} fall=1 td=8n targ v(lckb14) val={vdd/2} rise=1 td=8n
-.meas tran track_start_ps param='t_track_start*1e12'
-.meas tran t_track_end trig v(clk) val={vdd/2} rise=1 td=8.9n targ v(lckb14) val={vdd/2} fall=1 td=8.9n
-.meas tran track_end_ps param='t_track_end*1e12'
 
 * CLK pin to D, rising after the 8 ns edge and falling after the 9 ns edge
 .meas tran t_dr trig v(clk) val={vdd/2} rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
 .meas tran t_df trig v(clk) val={vdd/2} rise=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
 .meas tran clk_to_d_rise_ps param='t_dr*1e12'
 .meas tran clk_to_d_fall_ps param='t_df*1e12'
-.meas tran clk_to_d_ps param='max(t_dr, t_df)*1e12'
 
-* D sampled at both ends of each tracking phase, expected to hold there and alternate
-.meas tran dstart3 find v(d) at=3.85n
-.meas tran dend3 find v(d) at=4.15n
-.meas tran dstart4 find v(d) at=4.85n
-.meas tran dend4 find v(d) at=5.15n
-.meas tran dstart5 find v(d) at=5.85n
-.meas tran dend5 find v(d) at=6.15n
-.meas tran dstart6 find v(d) at=6.85n
-.meas tran dend6 find v(d) at=7.15n
-.meas tran dstart7 find v(d) at=7.85n
-.meas tran dend7 find v(d) at=8.15n
-.meas tran dstart8 find v(d) at=8.85n
-.meas tran dend8 find v(d) at=9.15n
-.meas tran dstart9 find v(d) at=9.85n
-.meas tran dend9 find v(d) at=10.15n
-.meas tran dstart10 find v(d) at=10.85n
-.meas tran dend10 find v(d) at=11.15n
-.meas tran toggles_count param='(abs(dend3-dend4) > vdd/2 ? 1 : 0) + (abs(dend4-dend5) > vdd/2 ? 1 : 0) + (abs(dend5-dend6) > vdd/2 ? 1 : 0) + (abs(dend6-dend7) > vdd/2 ? 1 : 0) + (abs(dend7-dend8) > vdd/2 ? 1 : 0) + (abs(dend8-dend9) > vdd/2 ? 1 : 0) + (abs(dend9-dend10) > vdd/2 ? 1 : 0)'
-.meas tran track_changes_count param='(abs(dend3-dstart3) > 0.1 ? 1 : 0) + (abs(dend4-dstart4) > 0.1 ? 1 : 0) + (abs(dend5-dstart5) > 0.1 ? 1 : 0) + (abs(dend6-dstart6) > 0.1 ? 1 : 0) + (abs(dend7-dstart7) > 0.1 ? 1 : 0) + (abs(dend8-dstart8) > 0.1 ? 1 : 0) + (abs(dend9-dstart9) > 0.1 ? 1 : 0) + (abs(dend10-dstart10) > 0.1 ? 1 : 0)'
-
-* converter alone: latch output difference at half swing to D
+* converter: latch difference at half swing (0.35 V) to D at half supply
 .meas tran t_cr trig par('v(outp)-v(outm)') val=0.35 rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
 .meas tran t_cf trig par('v(outp)-v(outm)') val=-0.35 fall=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
+.meas tran c2c_rise_ps param='t_cr*1e12'
+.meas tran c2c_fall_ps param='t_cf*1e12'
 .meas tran c2c_delay_ps param='max(t_cr, t_cf)*1e12'
+.meas tran c2c_edge_mismatch_ps param='abs(t_cr-t_cf)*1e12'
+
+* trip points: the latch difference when A (D rising) or B (D falling) crosses half supply
+.meas tran trip_rise find par('v(outp)-v(outm)') when v(xc2c.a)={vdd/2} rise=1 td=7.9n
+.meas tran trip_fall find par('v(outp)-v(outm)') when v(xc2c.b)={vdd/2} rise=1 td=8.9n
+.meas tran trip_rise_mv param='trip_rise*1e3'
+.meas tran trip_fall_mv param='trip_fall*1e3'
+.meas tran trip_offset_mv param='(trip_rise+trip_fall)/2*1e3'
+
+* converter current while the latch tracks, D held
+.meas tran i_static avg i(vc2c) from=10.75n to=10.95n
+.meas tran c2c_static_ua param='abs(i_static)*1e6'
 
 * latch swing late in regeneration
 .meas tran swing_hi find par('v(outp)-v(outm)') at=8.45n
 .meas tran swing_lo find par('v(outp)-v(outm)') at=9.45n
 .meas tran latch_swing_mv param='min(abs(swing_hi), abs(swing_lo))*1e3'
 
-* supply currents over two refresh periods
-.meas tran i_gen avg i(vddgen) from=4n to=12n
-.meas tran clkgen_ua param='-i_gen*1e6'
-.meas tran i_loc avg i(vddloc) from=4n to=12n
-.meas tran clklocal_ua param='-i_loc*1e6'
-.meas tran i_c2c avg i(vddc2c) from=4n to=12n
-.meas tran c2c_ua param='-i_c2c*1e6'
+* D against the latch: the latch's decision late in each regeneration, D just before the next edge
+.meas tran latch2 find par('v(outp)-v(outm)') at=2.45n
+.meas tran dheld2 find v(d) at=2.97n
+.meas tran latch3 find par('v(outp)-v(outm)') at=3.45n
+.meas tran dheld3 find v(d) at=3.97n
+.meas tran latch4 find par('v(outp)-v(outm)') at=4.45n
+.meas tran dheld4 find v(d) at=4.97n
+.meas tran latch5 find par('v(outp)-v(outm)') at=5.45n
+.meas tran dheld5 find v(d) at=5.97n
+.meas tran latch6 find par('v(outp)-v(outm)') at=6.45n
+.meas tran dheld6 find v(d) at=6.97n
+.meas tran latch7 find par('v(outp)-v(outm)') at=7.45n
+.meas tran dheld7 find v(d) at=7.97n
+.meas tran latch8 find par('v(outp)-v(outm)') at=8.45n
+.meas tran dheld8 find v(d) at=8.97n
+.meas tran latch9 find par('v(outp)-v(outm)') at=9.45n
+.meas tran dheld9 find v(d) at=9.97n
+.meas tran latch10 find par('v(outp)-v(outm)') at=10.45n
+.meas tran dheld10 find v(d) at=10.97n
+.meas tran latch11 find par('v(outp)-v(outm)') at=11.45n
+.meas tran dheld11 find v(d) at=11.97n
+.meas tran latch12 find par('v(outp)-v(outm)') at=12.45n
+.meas tran dheld12 find v(d) at=12.97n
+.meas tran disagree_count param='((latch2 > 0) != (dheld2 > vdd/2) ? 1 : 0) + ((latch3 > 0) != (dheld3 > vdd/2) ? 1 : 0) + ((latch4 > 0) != (dheld4 > vdd/2) ? 1 : 0) + ((latch5 > 0) != (dheld5 > vdd/2) ? 1 : 0) + ((latch6 > 0) != (dheld6 > vdd/2) ? 1 : 0) + ((latch7 > 0) != (dheld7 > vdd/2) ? 1 : 0)
++ + ((latch8 > 0) != (dheld8 > vdd/2) ? 1 : 0) + ((latch9 > 0) != (dheld9 > vdd/2) ? 1 : 0) + ((latch10 > 0) != (dheld10 > vdd/2) ? 1 : 0) + ((latch11 > 0) != (dheld11 > vdd/2) ? 1 : 0) + ((latch12 > 0) != (dheld12 > vdd/2) ? 1 : 0)'
+
+* power over 8 ns (two refresh periods), D toggling every cycle from 8 ns
+.meas tran p_clk_pin avg par('-v(clk)*i(vclk)') from=4n to=12n
+.meas tran p_ph_pins avg par('-v(ph1)*i(vph1)-v(ph2)*i(vph2)') from=4n to=12n
+.meas tran i_gen avg i(vgen) from=4n to=12n
+.meas tran i_loc avg i(vloc) from=4n to=12n
+.meas tran clk_pin_uw param='p_clk_pin*1e6'
+.meas tran clklocal_uw param='-i_loc*vdd*1e6'
+.meas tran clock_power_uw param='(p_clk_pin-i_loc*vdd)*1e6'
+.meas tran phase_power_uw param='(p_ph_pins-i_gen*vdd)*1e6'
+.meas tran i_c2c avg i(vc2c) from=8n to=12n
+.meas tran c2c_power_15_uw param='-i_c2c*vdd*15*1e6'
 .end

@@ -14,24 +14,18 @@ L 4 -100 120 -100 -120 {}
 B 5 -122.5 -92.5 -117.5 -87.5 {name=CLKT dir=in}
 L 4 -120 -90 -100 -90 {}
 T {CLKT} -95 -96 0 0 0.15 0.15 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=CLKC dir=in}
-L 4 -120 -60 -100 -60 {}
-T {CLKC} -95 -66 0 0 0.15 0.15 {}
-B 5 117.5 -92.5 122.5 -87.5 {name=LCK dir=out}
+B 5 117.5 -92.5 122.5 -87.5 {name=LCKB dir=out}
 L 4 100 -90 120 -90 {}
-T {LCK} 95 -96 0 1 0.15 0.15 {}
-B 5 117.5 -62.5 122.5 -57.5 {name=LCKB dir=out}
+T {LCKB} 95 -96 0 1 0.15 0.15 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=RSTB dir=out}
 L 4 100 -60 120 -60 {}
-T {LCKB} 95 -66 0 1 0.15 0.15 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=RSTB dir=out}
+T {RSTB} 95 -66 0 1 0.15 0.15 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=CKD dir=out}
 L 4 100 -30 120 -30 {}
-T {RSTB} 95 -36 0 1 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=CKD dir=out}
+T {CKD} 95 -36 0 1 0.15 0.15 {}
+B 5 117.5 -2.5 122.5 2.5 {name=CKDB dir=out}
 L 4 100 0 120 0 {}
-T {CKD} 95 -6 0 1 0.15 0.15 {}
-B 5 117.5 27.5 122.5 32.5 {name=CKDB dir=out}
-L 4 100 30 120 30 {}
-T {CKDB} 95 24 0 1 0.15 0.15 {}
+T {CKDB} 95 -6 0 1 0.15 0.15 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
 L 4 0 -140 0 -120 {}
 T {VDD} 5 -111 0 0 0.15 0.15 {}

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 400 340 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {vq_latch.sym} 800 -200 0 0 {name=XLAT}
 C {devices/lab_pin.sym} 680 -275 0 0 {name=l68 sig_type=std_logic lab=PP}
 C {devices/lab_pin.sym} 680 -245 0 0 {name=l69 sig_type=std_logic lab=PM}
-C {devices/lab_pin.sym} 680 -215 0 0 {name=l70 sig_type=std_logic lab=LCK}
+C {devices/lab_pin.sym} 680 -215 0 0 {name=l70 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 680 -185 0 0 {name=l71 sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 680 -155 0 0 {name=l72 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 680 -125 0 0 {name=l73 sig_type=std_logic lab=VBL}
@@ -104,12 +104,10 @@ C {devices/lab_pin.sym} 1200 -340 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 -60 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {vq_clklocal.sym} 1200 200 0 0 {name=XCLK}
 C {devices/lab_pin.sym} 1080 110 0 0 {name=l86 sig_type=std_logic lab=CLKT}
-C {devices/lab_pin.sym} 1080 140 0 0 {name=l87 sig_type=std_logic lab=CLKC}
-C {devices/lab_pin.sym} 1320 110 0 1 {name=l88 sig_type=std_logic lab=LCK}
-C {devices/lab_pin.sym} 1320 140 0 1 {name=l89 sig_type=std_logic lab=LCKB}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l90 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l91 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l92 sig_type=std_logic lab=CKDB}
+C {devices/lab_pin.sym} 1320 110 0 1 {name=l89 sig_type=std_logic lab=LCKB}
+C {devices/lab_pin.sym} 1320 140 0 1 {name=l90 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=l91 sig_type=std_logic lab=CKD}
+C {devices/lab_pin.sym} 1320 200 0 1 {name=l92 sig_type=std_logic lab=CKDB}
 C {devices/lab_pin.sym} 1200 60 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 340 0 1 {name=l94 sig_type=std_logic lab=VSS}
 T {estimated wire loads, removed once the slice is drawn} -40 1000 0 0 0.3 0.3 {}

@@ -2,7 +2,7 @@
 from pathlib import Path
 
 SLICES = 15
-SPINES = ["clkt", "clkc", "ph1t", "ph1c", "ph2t", "ph2c"]
+SPINES = ["clkt", "ph1t", "ph1c", "ph2t", "ph2c"]
 BIAS = ["vbn", "vbpa", "vbl", "vbt", "vcmx"]
 
 
@@ -19,7 +19,9 @@ def flash():
 
     lines += ["* bias and clocks",
               "xbias VREFP VREFN vbn vbpa vbl vbt vcmx VDD VSS vq_bias",
-              "xclk CLK PH1 PH2 clkt_0 clkc_0 ph1t_0 ph1c_0 ph2t_0 ph2c_0 VDD VSS vq_clkgen",
+              "* The regeneration spine is the CLK pin's own wire, so the splitter's CLKT output,",
+              "* which serves benches of one slice, stays off the spine. No slice uses CLKC.",
+              "xclk CLK PH1 PH2 clkt_gen clkc_gen ph1t_0 ph1c_0 ph2t_0 ph2c_0 VDD VSS vq_clkgen",
               "",
               "* reference decoupling",
               "xcrefp VREFP VSS cap_cmim w=30e-6 l=30e-6 m=1",
@@ -31,7 +33,8 @@ def flash():
     for i in range(SLICES):
         lines += ["", f"* slice {i}"]
         for net in SPINES:
-            lines.append(f"r{net}_{i} {net}_{i} {net}_{i + 1} 2")
+            start = "CLK" if net == "clkt" and i == 0 else f"{net}_{i}"
+            lines.append(f"r{net}_{i} {start} {net}_{i + 1} 2")
             lines.append(f"c{net}_{i} {net}_{i + 1} VSS 10f")
         for net, port in (("vinp", "VINP"), ("vinm", "VINM")):
             start = port if i == 0 else f"{net}_{i}"
@@ -42,7 +45,7 @@ def flash():
         up_previous = "VREFN" if i == 0 else f"utap{i}"
         down_previous = "VREFP" if i == 0 else f"dtap{i}"
         lines.append(f"xs{i} vinp_{i + 1} vinm_{i + 1} {up_previous} utap{i + 1} {down_previous} dtap{i + 1} "
-                     f"{trim_pins(i)} " + " ".join(f"{net}_{i + 1}" for net in SPINES) + " "
+                     f"{trim_pins(i)} clkt_{i + 1} VSS " + " ".join(f"{net}_{i + 1}" for net in SPINES[1:]) + " "
                      + " ".join(BIAS) + f" D{i} VDD VSS vq_slice")
 
     lines += ["", "* last segment of each string",
