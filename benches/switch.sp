@@ -131,6 +131,17 @@ cwxem xem 0 2f
 .control
 set noaskquit
 
+* gate area on each phase line, one subtractor
+* The sums name vq_subtractor's devices, so a switch added on a phase line must be added here.
+let gate_area_um2_ph1 = @n.xsp.xmn1.nsg13_lv_nmos[w] * @n.xsp.xmn1.nsg13_lv_nmos[l] * 1e12
+let gate_area_um2_ph1b = (@n.xsp.xmp1.nsg13_lv_pmos[w] * @n.xsp.xmp1.nsg13_lv_pmos[l] + @n.xsp.xmp3.nsg13_lv_pmos[w] * @n.xsp.xmp3.nsg13_lv_pmos[l]) * 1e12
+let gate_area_um2_ph2 = (@n.xsp.xmn2.nsg13_lv_nmos[w] * @n.xsp.xmn2.nsg13_lv_nmos[l] + @n.xsp.xmn4.nsg13_lv_nmos[w] * @n.xsp.xmn4.nsg13_lv_nmos[l]) * 1e12
+let gate_area_um2_ph2b = (@n.xsp.xmp2.nsg13_lv_pmos[w] * @n.xsp.xmp2.nsg13_lv_pmos[l] + @n.xsp.xmp4.nsg13_lv_pmos[w] * @n.xsp.xmp4.nsg13_lv_pmos[l]) * 1e12
+echo gate_area_um2_ph1 = $&gate_area_um2_ph1
+echo gate_area_um2_ph1b = $&gate_area_um2_ph1b
+echo gate_area_um2_ph2 = $&gate_area_um2_ph2
+echo gate_area_um2_ph2b = $&gate_area_um2_ph2b
+
 dc vsweep 0 1 0.01
 let current_in = -i(vinhi)
 let current_vc = -i(vcmvhi)
@@ -228,6 +239,11 @@ let memory = alpha_tran - k
 let memory_near = alpha_tran - k_near
 echo memory = $&memory
 echo memory_near = $&memory_near
+
+* memory near the threshold, in steps: the share of an input move that X
+* carries, summed over the refreshes that remove it
+let memory_steps = memory_near / convergence
+echo memory_steps = $&memory_steps
 
 * X error at the end of each PH2, 50 to 100 ns
 * The largest error is mostly the gain k below one, which leaves the threshold

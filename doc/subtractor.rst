@@ -16,6 +16,8 @@ As an example, take the tt figures below. Cb is 275 fF and k is 0.976, so the ef
 
 The bucket's A plate carries Cpa (switch junctions and the bucket's bottom plate). A is always driven, so Cpa does not enter k, but each refresh moves about (Cpa + (1 - k) Cb) (tap - VIN) of charge through the tap.
 
+At slow the switches do not settle the bucket within a 1.84 ns phase, and k then also depends on how far each plate gets. Plate A is the one that matters: near 0.6 V at slow the tap and input gates are at their weakest, and with ideal tap and input switches k near the threshold is 0.989. We size for the memory an input move leaves on X, counted in steps, (alpha - k) / c, where c is the share of an error removed a refresh. The landed cell before this sizing had (0.982 - 0.899) / 0.123 = 0.68 at slow, so X carried 0.68 of a step in total after each input move. Wider tap and input gates raise k near the threshold, and a wider VCMX switch raises c. A wider X switch lowers k, because its channel and junctions are part of Cpb, and it lowers alpha as well, so it stays small.
+
 Sizes
 -----
 
@@ -24,8 +26,8 @@ Device                          Size                               Reason
 =============================== ================================== ==============================================
 Cc (cap_cmim)                   18.2 um square, about 500 fF       alpha near 0.98, X on the top plate
 Cb (cap_cmim)                   13.5 um square, about 275 fF       faster refresh, B on the top plate
-Tap and input switches          TG, n 4u / p 4u, L 0.3u            pass 0.25 to 0.95 V; equal n and p cancel edge kicks
-VCMX switch                     PMOS 1u / 0.3u                     VCMX sits near 0.78 V; small Cpb
+Tap and input switches          TG, n 12u / p 12u, L 0.3u          pass 0.25 to 0.95 V; plate A settling sets k at slow
+VCMX switch                     PMOS 4u / 0.13u                    VCMX sits near 0.8 V; sets the refresh rate at slow
 X switch                        TG, n 1u / 0.3u, p 2u / 0.13u      small Cpb and Cx, low channel charge
 Wire estimate on A              4 fF                               bottom plate of Cb and a short wire
 Wire estimate on B              0.5 fF                             top-plate strap
@@ -36,23 +38,39 @@ The kit's MIM gives 1.5 fF/um2 plus 40 aF/um of fringe, 10 % less at the fast ca
 Figures
 -------
 
-Schematic figures from the switch bench (``benches/switch.sp``), run with ``signoff sim`` one corner at a time. Each pair sits on the real preamplifier with 2 fF of X wire. k is read from a pair held at full scale (0.3 V a side) and k near from a pair held 50 mV from the threshold, both after 49 refreshes. The residual is the estimate R x Cpb x dVIN/dt for one side at the steepest point of a full-scale 20 MHz tone, with Cpb taken from k.
+Schematic figures from the switch bench (``benches/switch.sp``), run with ``signoff sim`` one corner at a time. Each pair sits on the real preamplifier with 2 fF of X wire. k is read from a pair held at full scale (0.3 V a side) and k near from a pair held 50 mV from the threshold, both after 49 refreshes. The convergence is the share of a 20 mV error on X removed a refresh near the threshold. Memory steps is (alpha - k near) / convergence. The residual is the estimate R x Cpb x dVIN/dt for one side at the steepest point of a full-scale 20 MHz tone, with Cpb taken from k.
 
 ======================================= ======= ========================== =========================
 Figure                                  tt      slow (ss, -40 C, 1.08 V)   fast (ff, 105 C, 1.32 V)
 ======================================= ======= ========================== =========================
 alpha                                   0.981   0.982                      0.980
-k at full scale                         0.976   0.943                      0.982
-k near the threshold                    0.973   0.897                      0.978
-alpha - k (full scale)                  0.006   0.039                      -0.002
-alpha - k (near the threshold)          0.008   0.085                      0.002
-X error at the 20 MHz crossing          1.4 mV  5.1 mV                     0.3 mV
+k at full scale                         0.985   0.973                      0.984
+k near the threshold                    0.980   0.957                      0.978
+alpha - k (full scale)                  -0.003  0.009                      -0.004
+alpha - k (near the threshold)          0.001   0.025                      0.002
+Convergence a refresh                   0.34    0.28                       0.35
+Memory steps                            0.004   0.091                      0.005
+X error at the 20 MHz crossing          -0.6 mV 2.8 mV                     -0.6 mV
 Cb                                      276 fF  303 fF                     248 fF
-Input gate, worst resistance            2.2     6.2 kohm                   1.4 kohm
-X gate, worst resistance                3.5     26.2 kohm                  2.0 kohm
-Residual estimate                       1.5 mV  22 mV                      0.6 mV
+Input gate, worst resistance            0.70    1.70 kohm                  0.43 kohm
+VCMX gate, worst resistance             2.0     3.3 kohm                   1.4 kohm
+X gate, worst resistance                3.5     26.3 kohm                  2.0 kohm
+Residual estimate                       0.7 mV  9.0 mV                     0.4 mV
 ======================================= ======= ========================== =========================
 
-At tt and fast the memory is within 0.01. At slow it is not. Near 0.6 V at slow, -40 C and 1.08 V every gate of the bucket is close to its threshold, so a refresh removes only a few percent of an error and the edge kicks of the switches on the floating bucket are no longer small beside it. The fixed point then follows those kicks and k drops, most of all near the threshold. Replacing any one of the tap, input or X switches by an ideal one brings k near the threshold back to 0.98, while making them wider does not, because the kicks grow with the width. The slow residual estimate is large for the same reason (its Cpb comes from k), while the measured X error at the crossing stays at 5 mV.
+The bench also prints the gate area each phase line drives in one subtractor:
 
-A refresh at slow near mid-rail is slow too. X settles within 0.1 mV only after about 50 refreshes (200 ns) from a 10 mV error near the threshold, so every transient bench presets X and both bucket plates (A at the tap, B at VCMX). Without the bucket presets the first PH2 dumps the floating plates' operating point onto X.
+========= =============== ==================================
+Line      Gate area       Devices
+========= =============== ==================================
+PH1       3.6 um2         tap NMOS
+PH1B      4.12 um2        tap PMOS, VCMX PMOS
+PH2       3.9 um2         input NMOS, X switch NMOS
+PH2B      3.86 um2        input PMOS, X switch PMOS
+========= =============== ==================================
+
+That is 15.5 um2 a subtractor against 5.7 um2 with the 4u tap and input gates and the 1u VCMX switch, so the refresh phases' drivers and power must be sized for it.
+
+At slow near mid-rail every gate of the bucket is close to its threshold. k near the threshold stays 0.025 below alpha, and the X switch (26 kohm) is now the slowest of the four. We keep it small because widening it raised Cpb more than it sped the refresh (PMOS 4u / 0.3u gave k near 0.926 and memory steps 0.22 with 8u tap and input gates). The slow residual estimate is large because its Cpb comes from k, while the measured X error at the crossing is 2.8 mV.
+
+A refresh at slow near mid-rail is still slow. X loses 28 % of an error a refresh, so an error of 10 mV takes about 30 refreshes to fall below 0.1 mV, and every transient bench presets X and both bucket plates (A at the tap, B at VCMX). Without the bucket presets the first PH2 dumps the floating plates' operating point onto X.
