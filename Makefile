@@ -17,13 +17,13 @@ build/%.spice: sch/%.sch $(wildcard sch/*.sym) $(wildcard sch/*.sch)
 
 # each block's shortest bench once at the crossings of the specification's
 # ranges (crossings/visor_quant.toml); outside CI, results recorded in doc/
-CROSSING_BENCHES := switch preamp regen clkgen bias startup swingloop trimref noise
+CROSSING_BENCHES := switch preamp regen clkgen bias startup swingloop trimref vcmx gainloop noise
 CROSSING_CORNERS := ss_hot_low ff_hot_low ss_passives_fast ff_passives_slow
 crossings: netlists
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		echo "== $$bench $$corner"; \
-		signoff sim crossings/visor_quant.toml $$bench --corner $$corner \
+		signoff sim crossings/visor_quant.toml $$bench --corner $$corner -j 2 \
 			> build/crossings/$$bench.$$corner.log 2>&1; \
 		grep -E "^$$bench |^row " build/crossings/$$bench.$$corner.log || tail -n 3 build/crossings/$$bench.$$corner.log; \
 	done; done

@@ -275,24 +275,24 @@ C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=RK10 w=0.5u l=3.8u model=rppd body=VSS 
 C {devices/lab_pin.sym} 300 870 0 0 {name=l147 sig_type=std_logic lab=RP4}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l148 sig_type=std_logic lab=M}
 T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 260 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MOT l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MOT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l149 sig_type=std_logic lab=OTS}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {amplifier tail, quarter VBN unit: sets the crossover} 560 945 0 0 0.2 0.2 {}
+T {amplifier tail, one VBN unit: slew into the Miller capacitor} 560 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MO1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l153 sig_type=std_logic lab=OD}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l154 sig_type=std_logic lab=OTS}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l154 sig_type=std_logic lab=OS1}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l155 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {pair, inputs near VDD - 0.2 V} 860 945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MO2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l157 sig_type=std_logic lab=OA}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l158 sig_type=std_logic lab=OTS}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l158 sig_type=std_logic lab=OS2}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l159 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {pair, inputs near VDD - 0.2 V} 1160 945 0 0 0.2 0.2 {}
@@ -332,3 +332,33 @@ C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=RZ w=0.5u l=20u model=rppd body=VSS sp
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l179 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l180 sig_type=std_logic lab=VBPA}
 T {above 1/gm of MCS: the zero lands near crossover} 560 1245 0 0 0.2 0.2 {}
+T {start-up: VBPA held low until VBN is up} -40 1380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MSU1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l181 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l182 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l183 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {weak pull-up, under 1 uA} -40 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=MSU2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 320 1470 0 0 {name=l185 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l186 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l187 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 320 1500 0 0 {name=l188 sig_type=std_logic lab=VSS}
+T {clears SU once VBN runs the amplifier and the sinks} 260 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MSU3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l189 sig_type=std_logic lab=VBPA}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l190 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l191 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l192 sig_type=std_logic lab=VSS}
+T {loads fully on, so the loop starts on the triode side; the replicas' saturated side is a second stable state} 560 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1500 0 0 {name=RD1 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l193 sig_type=std_logic lab=OS1}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l194 sig_type=std_logic lab=OTS}
+T {degeneration: gm of a quarter unit at a full unit's slew} 860 1545 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RD2 w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l195 sig_type=std_logic lab=OS2}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l196 sig_type=std_logic lab=OTS}
+T {matches RD1} 1160 1545 0 0 0.2 0.2 {}
