@@ -8,7 +8,8 @@ vq_flash delay: CLK to D at 0.5 LSB after an opposite full-scale hold
 
 * Cases, in run order: slice 7 rising and falling, slice 14 rising and falling.
 * Each holds the opposite full scale for 10 refreshes (40 ns), then steps to
-* 0.5 LSB past the slice's threshold.
+* 0.5 LSB past the slice's threshold. The first hold starts from X and the
+* buckets preset at its fixed point, so it runs 5 refreshes (20 ns) only.
 .param lsb=75m
 .param h1=-0.6 s1={0.5*lsb}
 .param h2=0.6 s2={-0.5*lsb}
@@ -36,22 +37,22 @@ rph1 ph1_src ph1 50
 rph2 ph2_src ph2 50
 
 * input through 15 ohm a side
-* Each step comes 250 ps after a CLK edge at 40, 80, 120 and 160 ns, once the
+* Each step comes 250 ps after a CLK edge at 20, 60, 100 and 140 ns, once the
 * latches have closed on the hold, and while PH1 is high, so the edge 1 ns later
 * samples it before the next PH2 refresh can recover any of the coupling error.
 * The next hold starts 250 ps after that edge.
 vinp vinp_src 0 pwl(
-+ 0 {0.6+0.5*h1} 40.25n {0.6+0.5*h1} 40.28n {0.6+0.5*s1}
-+ 41.25n {0.6+0.5*s1} 41.28n {0.6+0.5*h2} 80.25n {0.6+0.5*h2}
-+ 80.28n {0.6+0.5*s2} 81.25n {0.6+0.5*s2} 81.28n {0.6+0.5*h3}
-+ 120.25n {0.6+0.5*h3} 120.28n {0.6+0.5*s3} 121.25n {0.6+0.5*s3}
-+ 121.28n {0.6+0.5*h4} 160.25n {0.6+0.5*h4} 160.28n {0.6+0.5*s4})
++ 0 {0.6+0.5*h1} 20.25n {0.6+0.5*h1} 20.28n {0.6+0.5*s1}
++ 21.25n {0.6+0.5*s1} 21.28n {0.6+0.5*h2} 60.25n {0.6+0.5*h2}
++ 60.28n {0.6+0.5*s2} 61.25n {0.6+0.5*s2} 61.28n {0.6+0.5*h3}
++ 100.25n {0.6+0.5*h3} 100.28n {0.6+0.5*s3} 101.25n {0.6+0.5*s3}
++ 101.28n {0.6+0.5*h4} 140.25n {0.6+0.5*h4} 140.28n {0.6+0.5*s4})
 vinm vinm_src 0 pwl(
-+ 0 {0.6-0.5*h1} 40.25n {0.6-0.5*h1} 40.28n {0.6-0.5*s1}
-+ 41.25n {0.6-0.5*s1} 41.28n {0.6-0.5*h2} 80.25n {0.6-0.5*h2}
-+ 80.28n {0.6-0.5*s2} 81.25n {0.6-0.5*s2} 81.28n {0.6-0.5*h3}
-+ 120.25n {0.6-0.5*h3} 120.28n {0.6-0.5*s3} 121.25n {0.6-0.5*s3}
-+ 121.28n {0.6-0.5*h4} 160.25n {0.6-0.5*h4} 160.28n {0.6-0.5*s4})
++ 0 {0.6-0.5*h1} 20.25n {0.6-0.5*h1} 20.28n {0.6-0.5*s1}
++ 21.25n {0.6-0.5*s1} 21.28n {0.6-0.5*h2} 60.25n {0.6-0.5*h2}
++ 60.28n {0.6-0.5*s2} 61.25n {0.6-0.5*s2} 61.28n {0.6-0.5*h3}
++ 100.25n {0.6-0.5*h3} 100.28n {0.6-0.5*s3} 101.25n {0.6-0.5*s3}
++ 101.28n {0.6-0.5*h4} 140.25n {0.6-0.5*h4} 140.28n {0.6-0.5*s4})
 rinp vinp_src vinp 15
 rinm vinm_src vinm 15
 
@@ -119,7 +120,7 @@ cd14 d14 0 20f
 .save v(xflash.xs7.pp) v(xflash.xs7.pm) v(xflash.xs14.pp) v(xflash.xs14.pm)
 
 .control
-tran 20p 162.2n
+tran 20p 142.2n
 meas tran vddval find v(vdd) at=1n
 let half = vddval/2
 
@@ -128,16 +129,16 @@ meas tran vbn_start_v find v(xflash.vbn) at=0
 meas tran vbl_start_v find v(xflash.vbl) at=0
 meas tran vbt_start_v find v(xflash.vbt) at=0
 meas tran vcmx_start_v find v(xflash.vcmx) at=0
-meas tran vbn_v find v(xflash.vbn) at=40n
-meas tran vbl_v find v(xflash.vbl) at=40n
-meas tran vbt_v find v(xflash.vbt) at=40n
-meas tran vcmx_v find v(xflash.vcmx) at=40n
+meas tran vbn_v find v(xflash.vbn) at=20n
+meas tran vbl_v find v(xflash.vbl) at=20n
+meas tran vbt_v find v(xflash.vbt) at=20n
+meas tran vcmx_v find v(xflash.vcmx) at=20n
 
 * sampling edges at the CLK pin
-meas tran tclk1 when v(clk)=$&half rise=1 from=40.9n to=41.2n
-meas tran tclk2 when v(clk)=$&half rise=1 from=80.9n to=81.2n
-meas tran tclk3 when v(clk)=$&half rise=1 from=120.9n to=121.2n
-meas tran tclk4 when v(clk)=$&half rise=1 from=160.9n to=161.2n
+meas tran tclk1 when v(clk)=$&half rise=1 from=20.9n to=21.2n
+meas tran tclk2 when v(clk)=$&half rise=1 from=60.9n to=61.2n
+meas tran tclk3 when v(clk)=$&half rise=1 from=100.9n to=101.2n
+meas tran tclk4 when v(clk)=$&half rise=1 from=140.9n to=141.2n
 
 * D must sit at the hold's level before the edge and switch within the cycle.
 * A wrong level prints an error and a missing edge fails its measure, and
@@ -202,8 +203,8 @@ let latch_in_s14_rise_mv = latch_in_s14_rise*1e3
 let latch_in_s14_fall_mv = latch_in_s14_fall*1e3
 
 * VCMX over the four holds and steps
-meas tran vcmx_min_v min v(xflash.vcmx) from=10n to=162n
-meas tran vcmx_max_v max v(xflash.vcmx) from=10n to=162n
+meas tran vcmx_min_v min v(xflash.vcmx) from=10n to=142n
+meas tran vcmx_max_v max v(xflash.vcmx) from=10n to=142n
 
 echo "delay_s7_rise_ps = $&delay_s7_rise_ps"
 echo "delay_s7_fall_ps = $&delay_s7_fall_ps"
