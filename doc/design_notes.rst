@@ -31,6 +31,12 @@ Load and current chosen by a probe
 
    The latch therefore has 3.5 kohm rppd loads, a 3u/0.13u cross pair, 1u tracking and reset devices and 4u clock switches, and vq_bias sets its tail (twenty units on VBL) so that the output carrying all of it sits 0.70 V below VDD. The tail then follows the rppd corner (180 uA at slow, 222 uA at fast, from the bias bench's replica). The row stays pending at the slow and hot corners, where the probe is above 45 ps.
 
+Latch margin for the wire estimates
+   With 2 fF of estimated wire on each latch output (and 2 to 3 fF on X, the preamplifier outputs and the local clocks), the regen bench gave 47.2 ps (-40 C) and 50.9 ps (105 C) at slow with the first cut's latch. A scratch probe of the latch alone, with an ideal loop holding the swing at full tail current, showed why: at balance the cross pair needs its whole gate drive, the regeneration node sits at 0.07 V at slow, 105 C, and the tail leaves saturation, so the balance current falls from 181 to 155 uA. Wider clock switches (8u) and tail (40u to 80u) gained 1 to 2 ps, and a smaller swing lost more (0.6 V: 52.5 ps), because the swing loop sets the current as swing over R. A 0.8 V swing with the same 3.5 kohm loads (about 230 uA at tt) gave 42.2 ps in the probe, so the reference string grew from 21 to 24 units, the tail from 20 to 28 units, the clock switches to 8u and the reset device to 0.5u. With the new converter's 0.7u inputs and the CLK pin driving the regeneration spine, the regen bench gives 29.5 / 39.6 ps at slow, 35.8 / 31.1 ps at tt and 32.0 / 38.4 ps at fast (-40 / 105 C), inside the 40 ps that leaves room for the drawn slice.
+
+Regeneration starts after the clock edge, from a dip
+   At slow, 105 C the latch output difference fell from 46 mV at the CLK edge to 4.3 mV 240 ps later before it grew, because the tail is switched over from the tracking pair while the clock edge crosses the slice. The fit took its window from the difference at a fixed 50 ps after the edge (twice 15 mV) and so started inside the transition. The fit now starts from the smallest difference after the edge (visorq.fit.regeneration_start), at twice that level or 10 mV.
+
 Subtractor
 ----------
 
@@ -39,6 +45,18 @@ Charge injection on X
 
 Convergence ratio measured against the wrong target
    The bench first took its ratio against the ideal level, so the injection offset skewed it (0.76 to 0.86). It now takes the ratio against the settled level.
+
+Refresh fixed point below alpha
+   The first cut's bucket (125 fF) carried about 25 fF on its X-side plate, so the refresh held X at VCMX + k (VIN - TAP) with k of 0.80 to 0.87 against alpha near 0.975 (see the design review, W1). The bucket is now 275 fF with B on the top plate, the X-side switches small (VCMX switch PMOS 1u/0.3u, X switch n 1u/0.3u with p 2u/0.13u) so that Cpb/Cb follows Cx/Cc, and the input and tap gates are equal n and p (4u, L 0.3u) so that their edge kicks cancel on the floating bucket. The switch bench gives alpha 0.981 and k 0.976 at tt, 0.980 and 0.982 at fast.
+
+Bucket presets
+   Presetting only X let the first PH2 dump the floating bucket's operating point onto X: X's common mode fell to 0.66 V and took 300 ns to recover at slow. The switch bench presets the input plate at the tap and the other plate at VCMX. The trim bench met the same fault at slices 0 and 14 (X 100 to 150 mV apart after the first refresh, no threshold found within 23 mV), and now presets the plates too.
+
+k at slow, first and second attempts
+   At slow (ss, 1.08 V, -40 C) every bucket gate near 0.6 to 0.8 V is close to its threshold: input gate 6.2 kohm, VCMX switch 16.2 kohm, X switch 26.2 kohm, so the bucket's time constant is about 6 ns in PH1 and 9 ns in PH2 against 1.84 ns phases, and a refresh removes only 12 % of an error. The fixed point then falls to k = 0.943 at full scale and 0.899 within 50 mV of the threshold, against alpha 0.982. Making the tap and input gates ideal brought k near the threshold to 0.989 and an ideal X gate to 0.965. Dummies on X, half-size dummies on A, a wider X-switch NMOS, an input gate on PH1's complement (0.915) and a 100 ps later turn-off of the input-side gates changed k by less than 0.02. A second attempt with 8u gates and a 500 fF bucket gave convergence 0.29 and k 0.924 near the threshold at slow, with alpha 0.972, and was not landed then. The memory this leaves shows in the delay bench at slow: after an opposite full-scale hold, X at slice 14 reads +93 to +106 mV where +37 mV is meant.
+
+k at slow, third attempt
+   The switch bench now prints the memory in steps, m = (alpha - k near the threshold) / convergence, which is what a moving input accumulates. A sweep of about thirty sizings at slow showed that plate A's settling near 0.6 V sets k near the threshold (the tap and input gates must grow together: 0.931 with only the tap gate at 8u, 0.913 with only the input gate, 0.945 with both), that a wider VCMX switch raises the convergence but lowers k at full scale past 4u (0.914 at 12u/0.3u, cause not found), that a wider X switch lowers both k and alpha, that a 500 fF bucket is no better than 275 fF, and that L 0.13u on the A side is much worse (m 1.47). The cell now has 12u input and tap gates and a 4u/0.13u VCMX switch: at slow alpha - k is 0.009 at full scale and 0.025 near the threshold, the convergence 0.28 a refresh and m 0.091 (0.68 before); at tt and fast alpha - k stays within 0.005. The gate load on the four phase lines grows from 5.7 to 15.5 um2 a subtractor, and the 10 fF limit on Cpa + Cpb is not met (the input plate alone carries 8.2 um2 of junction and the 4 fF bottom-plate estimate).
 
 Bias
 ----
@@ -57,6 +75,15 @@ Bias too slow to wake
 
 Trim unit current and VCMX
    With 1.6 uA trim units the preamplifier's step was 15 mV, because its pair gives 0.22 mS, not 0.4 mS. A second VBT diode unit halves the unit to 0.8 uA (0.82 uA in the bias bench at tt). VCMX at 0.65 V left the preamplifier's tail node at 0.19 V (0.10 V at slow), so the tail lost current. VCMX now comes from 9/12 of the reference divider (0.78 V at tt). With 0.82 uA units the preamp bench gives a 7.96 mV step and a range of +-60.4 mV at tt.
+
+VCMX buffer
+   The first cut's VCMX ripple was the thirty VCMX switches' channel charge on 0.94 pF, a square wave at PH1's edges rather than a sag. The buffer's 4u/2u mirror left its input pair in triode (88 mV of offset at fast), and a two-stage symmetric version had -30 mV of offset from unequal drain voltages. The buffer is a five-transistor amplifier with an 8u/1u pair, a 16u/1u mirror and 5 pF of decoupling, and thirty subtractors then leave 4 to 9 mV of ripple. With three tail units the 5 pF took 232 ns to settle at slow, and the staircase at slow started its refresh with VCMX at 0.48 V; eight units settle it in 118 ns. Its level stays 5 to 15 mV below CMREF, because the pair's drains sit up to 0.27 V apart at slow, where the pair is in weak inversion; longer devices made it worse (-19.7 mV with L 2u), a 16u/4u pair gave -7.8 mV.
+
+Gain loop on VBPA
+   A replica load held at the load's current and at a drop of k x Rc kept the gain only between 2.84 and 5.24, because the gain follows the triode load's small-signal resistance while the loop held its large-signal one, and their ratio (Vov - V/2)/(Vov - V) moves with the drop. The loop now holds the small-signal resistance: two replica loads at 0.75 I and 1.25 I, and 4.83 constant-gm resistor units between them carrying the difference. Three traps were met on the way. Replica sinks made of bare tail units carried 15.7 uA against the load's 10.3 uA, because the preamplifier's tail units sit at 0.23 to 0.28 V, so each sink copies the half circuit (an input device on VCMX over two tail units). An NMOS output stage could not pull VBPA below the amplifier's tail node (about 0.5 V), so VBPA railed and the gain fell to 0.41; the output stage is a PMOS with a one-unit sink. With five Rk units the gain reached 4.05 at fast, -40 C. The first loop-gain bench opened the loop at the output stage's gate and reported 323 degrees, because the Miller capacitor bridged the break; opened at the replicas' gates it gave -44 to -75 degrees (crossover 60 to 130 MHz, second pole at VBPA near 20 MHz). A 40 um Miller capacitor, a quarter-unit amplifier tail and a 20 um nulling resistor give 80 to 89 degrees; an output sink of 1.5 or 2 units lost its range at slow (the loop settled dead, with a 33 mV drop). The preamp bench gives gains of 3.01 to 3.15 at slow, 3.29 to 3.52 at tt and 3.53 to 3.89 at fast (-40 and 105 C).
+
+Gain loop lost at start-up
+   After a 20 ns supply ramp the startup bench found VBPA at 0.63 V against 0.49 V for the copy started by force (tt), and at slow and at three of the four crossings too. The replica drains had fallen to 0.05 V: once VBPA was high enough that the replica loads could not carry their sinks, the loop amplifier's inputs sat at ground, its pair was off, and nothing pulled VBPA back. A start-up device now holds VBPA low while a weak pull-up and a VBN-driven device keep its gate high; held only until the constant-gm core ran, the loop still landed in that state, so the release waits for VBN, which also runs the amplifier and the sinks. The bias then took 1294 ns at slow, because the loop amplifier's quarter-unit tail slewed the 2.4 pF Miller capacitor at about 1 mV/ns. The pair now has a full tail unit with 20 um rppd degeneration, which keeps the crossover near where the quarter unit put it: start-up 320.6 ns at slow, 230 to 245 ns at the crossings, phase margin 68 to 89 degrees.
 
 Preamplifier and trim DAC
 -------------------------
@@ -90,6 +117,18 @@ Reset pulse too long
 
 Converter output could not go low
    A pair with a PMOS mirror load cannot pull its output below about VDD - VGS, which is above the next inverter's threshold (reasoned, not simulated). The converter is a folded amplifier with 2x mirrors into a 40 uA node that swings rail to rail, followed by a clocked keeper and the output inverter. Its delay is 207 ps at tt and 333 ps at slow (clock bench), against 120 ps budgeted, and CLK to D is 575 ps at tt. This is open.
+
+Passgate splitter has no drive at slow
+   At ss, 1.08 V the CLK splitter's passgate sees about 0.54 V of gate drive on each device against thresholds near 0.5 V, and even a 24u/48u passgate measured about 750 ohm and 112 to 131 ps to the spine. The CLK pin's own wire is now the regeneration spine: 26 ps from CLK to LCK at slow (clock bench), with about 0.39 pF on the pin. vq_clkgen keeps a small passgate output for the benches that hold one slice, and vq_clklocal makes the converter clock, tracking and reset from that spine.
+
+Converter restorer without a clear
+   A PMOS-input restorer against an NMOS cross pair, unclocked, flipped only at 0.35 to 0.6 V of latch difference and took 300 to 550 ps at slow. Gating its pull-downs with the latch outputs did not help, because an NMOS with its gate at VDD - 0.7 V is still on at tt and fast. Its nodes are now cleared while the latch tracks, so the inputs never fight a held state, and D agrees with the latch in every counted cycle at every corner. The converter still fires only near full latch swing, 332 ps after the latch's half swing at slow against 180 ps.
+
+Reset pulse lost
+   With the delay inverter sized backwards (weak pull-up) the delayed node never rose, so there was no reset pulse and a spurious partial reset at the CLK rise; with both devices long the pulse was 280 to 325 ps. A 0.3u/0.3u pull-down, a normal pull-up and a 1.5u NAND pull-down give 82 to 89 ps.
+
+Floating converter header
+   With the header off, the header node and one internal node are pumped to about 1.3 V by the rising latch outputs through the input devices' gate capacitance, which forward-biases the well junction. It is likely part of the 12 uA drawn during tracking at slow.
 
 Ladder and refresh
 ------------------
@@ -131,3 +170,9 @@ Simulation time
 
 Whole flash too slow to simulate
    The whole flash takes about 7.8 s of one core for each nanosecond with the 1 GHz clock running at reltol 1e-4 (about 4.8 s at 1e-3), against about 0.4 s for one slice with the bias and clock generator. The KLU solver gave no gain in a first probe. Later the delay bench ran 1.46 times faster with it (39.4 s against 57.6 s on a 12 ns probe, results equal to nine digits), so that bench uses it, while a staircase run with KLU stopped at 180 ns with a time step too small, so the staircase does not. The staircase and regeneration benches therefore hold CLK and the refresh phases low while the bias wakes, start the refresh phases at 180 ns and CLK at 260 ns, and the staircase runs at reltol 1e-3. A staircase run takes about 16 minutes of one core at tt.
+
+Presets dropped by the transient operating point
+   In the first cut three slow trim runs lost their X presets to ngspice's fallback to a transient operating point, which leaves latches undecided. Every bench that holds a slice now sets a 1 Tohm shunt on each node, and a run whose log shows "Transient op started" is void: the command benches raise on it (visorq.ngspice), and the decks run benches/op_check.py after the simulation.
+
+Trim runs are transient-bound
+   A trim run takes about 35 s of one core: the circuit loads in under a second, and the rest is the 42 ns of transient with the clocks running (0.75 s a nanosecond). KLU gave no gain (36.1 s against 35.4 s) and a 100 ps print step only 9 %. The probes at the held code went from eight to six and at the neighbour from five to four (0.5 mV resolution), and the delay bench's first hold starts from its preset fixed point and runs 5 refreshes instead of 10, to keep CI within its CPU budget.
