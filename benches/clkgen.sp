@@ -1,8 +1,6 @@
 vq_clkgen, vq_clklocal and vq_c2c at 1 GHz, fifteen slices on the spines
 .param vcm={vdd-0.15}
 .param vin=5m
-* latch tail unit current, about 0.7 V of swing in place of the swing loop
-.param iunit=10u
 .option rshunt=1e12
 
 * supplies, split for the current figures
@@ -47,7 +45,7 @@ xloc clkt lckb rstb ckd ckdb vddloc vss vq_clklocal
 clck clkt 0 6f
 clckb lckb 0 9f
 crstb rstb 0 5f
-cckdb ckdb 0 6f
+cckd ckd 0 6f
 .ends
 
 * slices 0 to 13 load the lines; slice 14 at the far end holds the real latch and converter
@@ -84,7 +82,11 @@ xcol14 clkt14 clkt15 ph1t14 ph1t15 ph1c14 ph1c15 ph2t14 ph2t15 ph2c14 ph2c15
 
 ibias vddlat vbn 10u
 xmbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ilat vddlat vbl {iunit}
+* Latch tail as the swing loop sets it: 0.8 V across a copy of the load resistor, so the
+* current follows the resistor corner, mirrored into one of the latch's 28 tail units.
+vswing rswing 0 0.8
+xrswing rswing 0 0 rppd w=0.5u l=6.6u m=1 b=0
+fswing vddlat vbl vswing {-1/28}
 xmlat vbl vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * latch input, changed just after each CLK fall; signs by edge: + + - - + + - + - + - +
 vinp inps 0 pwl(0 {vcm+vin/2} 1.52n {vcm+vin/2} 1.55n {vcm+vin/2} 2.52n {vcm+vin/2} 2.55n {vcm-vin/2} 3.52n {vcm-vin/2} 3.55n {vcm-vin/2} 4.52n {vcm-vin/2} 4.55n {vcm+vin/2} 5.52n {vcm+vin/2} 5.55n {vcm+vin/2} 6.52n {vcm+vin/2} 6.55n {vcm-vin/2} 7.52n {vcm-vin/2} 7.55n {vcm+vin/2} 8.52n {vcm+vin/2} 8.55n {vcm-vin/2} 9.52n {vcm-vin/2} 9.55n {vcm+vin/2} 10.52n {vcm+vin/2} 10.55n {vcm-vin/2} 11.52n {vcm-vin/2} 11.55n {vcm+vin/2})
@@ -108,12 +110,13 @@ cd d 0 20f
 .meas tran t_lckb trig v(clk) val={vdd/2} rise=1 td=6n targ v(lckb14) val={vdd/2} fall=1 td=6n
 .meas tran clk_to_lckb_ps param='t_lckb*1e12'
 
-* clock order after the CLK fall: converter closes, then tracking, then reset
-.meas tran t_close trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(ckdb14) val={vdd/2} rise=1 td=6.5n
+* clock order: the converter fires after the latch starts and precharges after tracking starts
+.meas tran t_fire trig v(clk) val={vdd/2} rise=1 td=6n targ v(ckd14) val={vdd/2} rise=1 td=6n
+.meas tran fire_ps param='t_fire*1e12'
+.meas tran t_close trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(ckd14) val={vdd/2} fall=1 td=6.5n
 .meas tran close_ps param='t_close*1e12'
 .meas tran t_track trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(lckb14) val={vdd/2} rise=1 td=6.5n
 .meas tran track_start_ps param='t_track*1e12'
-.meas tran close_to_track_ps param='(t_track-t_close)*1e12'
 .meas tran t_reset_start trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(rstb14) val={vdd/2} fall=1 td=6.5n
 .meas tran reset_start_ps param='t_reset_start*1e12'
 .meas tran t_reset trig v(rstb14) val={vdd/2} fall=1 td=6.5n targ v(rstb14) val={vdd/2} rise=1 td=6.5n
@@ -127,23 +130,23 @@ cd d 0 20f
 .meas tran clk_to_d_rise_ps param='t_dr*1e12'
 .meas tran clk_to_d_fall_ps param='t_df*1e12'
 
-* converter: latch difference at half swing (0.35 V) to D at half supply
-.meas tran t_cr trig par('v(outp)-v(outm)') val=0.35 rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
-.meas tran t_cf trig par('v(outp)-v(outm)') val=-0.35 fall=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
+* converter: latch difference at half swing (0.4 V) to D at half supply
+.meas tran t_cr trig par('v(outp)-v(outm)') val=0.4 rise=1 td=7.9n targ v(d) val={vdd/2} rise=1 td=7.9n
+.meas tran t_cf trig par('v(outp)-v(outm)') val=-0.4 fall=1 td=8.9n targ v(d) val={vdd/2} fall=1 td=8.9n
 .meas tran c2c_rise_ps param='t_cr*1e12'
 .meas tran c2c_fall_ps param='t_cf*1e12'
 .meas tran c2c_delay_ps param='max(t_cr, t_cf)*1e12'
 .meas tran c2c_edge_mismatch_ps param='abs(t_cr-t_cf)*1e12'
 
-* trip points: the latch difference when A (D rising) or B (D falling) crosses half supply
-.meas tran trip_rise find par('v(outp)-v(outm)') when v(xc2c.a)={vdd/2} rise=1 td=7.9n
-.meas tran trip_fall find par('v(outp)-v(outm)') when v(xc2c.b)={vdd/2} rise=1 td=8.9n
+* latch difference when the converter decides: XP (D rising) or XM (D falling) at half supply
+.meas tran trip_rise find par('v(outp)-v(outm)') when v(xc2c.xp)={vdd/2} fall=1 td=7.9n
+.meas tran trip_fall find par('v(outp)-v(outm)') when v(xc2c.xm)={vdd/2} fall=1 td=8.9n
 .meas tran trip_rise_mv param='trip_rise*1e3'
 .meas tran trip_fall_mv param='trip_fall*1e3'
 .meas tran trip_offset_mv param='(trip_rise+trip_fall)/2*1e3'
 
-* converter current while the latch tracks, D held
-.meas tran i_static avg i(vc2c) from=10.75n to=10.95n
+* converter current with D held, between its precharge and its firing
+.meas tran i_static avg i(vc2c) from=10.88n to=11.08n
 .meas tran c2c_static_ua param='abs(i_static)*1e6'
 
 * latch swing late in regeneration
