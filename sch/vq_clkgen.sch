@@ -36,59 +36,116 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {holds the unused CLKC line low} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNP1G l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=PH1T}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {pin drives the PH1 line} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPP1G l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=PH1T}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {pin drives the PH1 line} 1160 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNP1C l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=PH1C}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {complement line driver} 1460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPP1C l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l26 sig_type=std_logic lab=PH1C}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l27 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {complement line driver} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MNP2G l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=PH2T}
-C {devices/lab_pin.sym} 320 290 0 0 {name=l30 sig_type=std_logic lab=PH2}
-C {devices/lab_pin.sym} 280 260 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {pin drives the PH2 line} 260 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MPP2G l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=2.04p ps=12.68u pd=12.68u}
-C {devices/lab_pin.sym} 620 230 0 0 {name=l33 sig_type=std_logic lab=PH2}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l34 sig_type=std_logic lab=PH2T}
-C {devices/lab_pin.sym} 580 260 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 620 260 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {pin drives the PH2 line} 560 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MNP2C l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l37 sig_type=std_logic lab=PH2C}
-C {devices/lab_pin.sym} 920 290 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 260 0 0 {name=l39 sig_type=std_logic lab=PH2}
-C {devices/lab_pin.sym} 920 260 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {complement line driver} 860 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MPP2C l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l42 sig_type=std_logic lab=PH2C}
-C {devices/lab_pin.sym} 1180 260 0 0 {name=l43 sig_type=std_logic lab=PH2}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {complement line driver} 1160 305 0 0 0.2 0.2 {}
+T {refresh phase buffers: two stages to each line, fingered for drive at slow} -40 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNPH1A l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l201 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l203 sig_type=std_logic lab=PH1}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {pin load about 40 fF} -40 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MPPH1A l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
+C {devices/lab_pin.sym} 320 330 0 0 {name=l205 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 320 270 0 0 {name=l206 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l207 sig_type=std_logic lab=PH1}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l208 sig_type=std_logic lab=VDD}
+T {first stage} 260 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNPH1T l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l209 sig_type=std_logic lab=PH1T}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l211 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l212 sig_type=std_logic lab=VSS}
+T {true line, about 1.2 pF of switch gates and wire} 560 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPPH1T l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {devices/lab_pin.sym} 920 330 0 0 {name=l213 sig_type=std_logic lab=PH1T}
+C {devices/lab_pin.sym} 920 270 0 0 {name=l214 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l215 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 920 300 0 0 {name=l216 sig_type=std_logic lab=VDD}
+T {4.8 um fingers} 860 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNPH1B l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l217 sig_type=std_logic lab=PH1B}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l218 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l219 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {third stage for the complement} 1160 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MPPH1B l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l221 sig_type=std_logic lab=PH1B}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l222 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l223 sig_type=std_logic lab=PH1A}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l224 sig_type=std_logic lab=VDD}
+T {matches the first stage} 1460 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNPH1C l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l225 sig_type=std_logic lab=PH1C}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l226 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l227 sig_type=std_logic lab=PH1B}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l228 sig_type=std_logic lab=VSS}
+T {complement line} 1760 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPPH1C l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {devices/lab_pin.sym} 2120 330 0 0 {name=l229 sig_type=std_logic lab=PH1C}
+C {devices/lab_pin.sym} 2120 270 0 0 {name=l230 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l231 sig_type=std_logic lab=PH1B}
+C {devices/lab_pin.sym} 2120 300 0 0 {name=l232 sig_type=std_logic lab=VDD}
+T {matches the true line driver} 2060 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNPH2A l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l233 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l235 sig_type=std_logic lab=PH2}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l236 sig_type=std_logic lab=VSS}
+T {pin load about 40 fF} -40 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MPPH2A l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
+C {devices/lab_pin.sym} 320 630 0 0 {name=l237 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 320 570 0 0 {name=l238 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 600 0 0 {name=l239 sig_type=std_logic lab=PH2}
+C {devices/lab_pin.sym} 320 600 0 0 {name=l240 sig_type=std_logic lab=VDD}
+T {first stage} 260 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNPH2T l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l241 sig_type=std_logic lab=PH2T}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l243 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l244 sig_type=std_logic lab=VSS}
+T {true line, about 1.2 pF of switch gates and wire} 560 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPPH2T l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l245 sig_type=std_logic lab=PH2T}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l246 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l247 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l248 sig_type=std_logic lab=VDD}
+T {4.8 um fingers} 860 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNPH2B l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l249 sig_type=std_logic lab=PH2B}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l250 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l251 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l252 sig_type=std_logic lab=VSS}
+T {third stage for the complement} 1160 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPPH2B l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l253 sig_type=std_logic lab=PH2B}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l254 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l255 sig_type=std_logic lab=PH2A}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l256 sig_type=std_logic lab=VDD}
+T {matches the first stage} 1460 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNPH2C l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l257 sig_type=std_logic lab=PH2C}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l259 sig_type=std_logic lab=PH2B}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l260 sig_type=std_logic lab=VSS}
+T {complement line} 1760 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPPH2C l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {devices/lab_pin.sym} 2120 630 0 0 {name=l261 sig_type=std_logic lab=PH2C}
+C {devices/lab_pin.sym} 2120 570 0 0 {name=l262 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l263 sig_type=std_logic lab=PH2B}
+C {devices/lab_pin.sym} 2120 600 0 0 {name=l264 sig_type=std_logic lab=VDD}
+T {matches the true line driver} 2060 645 0 0 0.2 0.2 {}
