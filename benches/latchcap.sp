@@ -3,9 +3,9 @@ vq_latch output node with the converter on it, small-signal admittance at balanc
 * outputs gives each side's admittance: the imaginary part over omega is the
 * node capacitance, and the real part is 1/R - gm of the cross pair.
 
-* supply and bias
+* supply and bias; 28 tail units of 8.2 uA give the swing loop's 230 uA at tt
 vvdd vdd 0 {vdd}
-ibl vdd vbl 10u
+ibl vdd vbl 8.2u
 xmbl vbl vbl 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibn vdd vbn 10u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
