@@ -14,46 +14,40 @@ C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=PH2}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=PH2B}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.04p ps=24.68u pd=12.34u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=16.68u pd=8.34u}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=4.08p ps=12.34u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=2.72p ps=8.34u pd=16.68u}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {Bucket plate A to the tap. Transmission gate, L=0.3u because the 0.13u device
-has the higher threshold near 0.6 V at slow. n and p equal, so their edge
-kicks on the floating bucket cancel; A is a diffusion shared with the input switch.
-12u each gives 1.7 kohm near 0.6 V at slow. Plate A settling sets k near
-the threshold at slow (8u: 0.946, 12u: 0.957); Cpa does not enter k.} 300 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=2.04p ps=24.68u pd=12.34u}
+T {tap gate: n and p equal so that their kicks cancel, L 0.3u for the threshold at slow;
+8u for the phase lines' power (12u gives 0.09 of a step of memory at slow, 8u 0.16)} 300 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=16.68u pd=8.34u}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MP2 l=0.3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.04p ad=4.08p ps=12.34u pd=24.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MP2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=2.72p ps=8.34u pd=16.68u}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l13 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l14 sig_type=std_logic lab=PH2B}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l15 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {Bucket plate A to the input. Same gate and reasons as the tap switch.} 300 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=1.36p ps=4.34u pd=8.68u}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l17 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l19 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {Bucket plate B to VCMX. PMOS alone: VCMX sits near 0.8 V, where an NMOS has
-no overdrive at slow. 4u/0.13u, 3.3 kohm at slow: this switch sets most of the
-refresh rate at slow (1u/0.3u: 0.15 of an error a refresh, 4u/0.13u: 0.28).
-Wider lowers k at full scale at slow (8u/0.13u: 0.955, 16u/0.13u: 0.921).} 300 170 0 0 0.2 0.2 {}
+T {VCMX gate: PMOS alone near 0.8 V; 4u/0.3u sets the refresh rate at slow} 300 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.17p ps=2.68u pd=1.34u}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l21 sig_type=std_logic lab=B}
