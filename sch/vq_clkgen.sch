@@ -51,20 +51,20 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l206 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l207 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l208 sig_type=std_logic lab=VDD}
 T {first stage} 260 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNPH1T l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNPH1T l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l209 sig_type=std_logic lab=PH1T}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l211 sig_type=std_logic lab=PH1A}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {true line, about 1.2 pF of switch gates and wire} 560 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPPH1T l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPPH1T l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.9p ad=10.9p ps=69.4u pd=69.4u}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l213 sig_type=std_logic lab=PH1T}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l214 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l215 sig_type=std_logic lab=PH1A}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l216 sig_type=std_logic lab=VDD}
-T {4.8 um fingers} 860 345 0 0 0.2 0.2 {}
+T {4 um fingers} 860 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNPH1B l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l217 sig_type=std_logic lab=PH1B}
@@ -79,15 +79,15 @@ C {devices/lab_pin.sym} 1520 270 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l223 sig_type=std_logic lab=PH1A}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l224 sig_type=std_logic lab=VDD}
 T {matches the first stage} 1460 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNPH1C l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNPH1C l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l225 sig_type=std_logic lab=PH1C}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l227 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {complement line} 1760 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPPH1C l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MPPH1C l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.9p ad=10.9p ps=69.4u pd=69.4u}
 C {devices/lab_pin.sym} 2120 330 0 0 {name=l229 sig_type=std_logic lab=PH1C}
 C {devices/lab_pin.sym} 2120 270 0 0 {name=l230 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2080 300 0 0 {name=l231 sig_type=std_logic lab=PH1B}
@@ -107,20 +107,20 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=l238 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l239 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l240 sig_type=std_logic lab=VDD}
 T {first stage} 260 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNPH2T l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MNPH2T l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l241 sig_type=std_logic lab=PH2T}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l242 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l243 sig_type=std_logic lab=PH2A}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l244 sig_type=std_logic lab=VSS}
 T {true line, about 1.2 pF of switch gates and wire} 560 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPPH2T l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPPH2T l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.9p ad=10.9p ps=69.4u pd=69.4u}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l245 sig_type=std_logic lab=PH2T}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l246 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l247 sig_type=std_logic lab=PH2A}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l248 sig_type=std_logic lab=VDD}
-T {4.8 um fingers} 860 645 0 0 0.2 0.2 {}
+T {4 um fingers} 860 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNPH2B l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=17.4u pd=17.4u}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l249 sig_type=std_logic lab=PH2B}
@@ -135,15 +135,15 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=l254 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l255 sig_type=std_logic lab=PH2A}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l256 sig_type=std_logic lab=VDD}
 T {matches the first stage} 1460 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNPH2C l=0.13u w=24u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=8.16p ad=8.16p ps=51.4u pd=51.4u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MNPH2C l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=34.7u pd=34.7u}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l257 sig_type=std_logic lab=PH2C}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l258 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l259 sig_type=std_logic lab=PH2B}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l260 sig_type=std_logic lab=VSS}
 T {complement line} 1760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPPH2C l=0.13u w=48u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=16.3p ad=16.3p ps=103u pd=103u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPPH2C l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=10.9p ad=10.9p ps=69.4u pd=69.4u}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l261 sig_type=std_logic lab=PH2C}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l262 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l263 sig_type=std_logic lab=PH2B}

@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l1 sig_type=std_logic lab=XTAIL}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l2 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail, eight constant-gm units, about 80 uA at tt:
+T {tail, six constant-gm units, about 60 uA at tt:
 the 5 pF must slew to 0.8 V before the refresh starts} -40 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MX2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -49,18 +49,6 @@ C {devices/lab_pin.sym} 1220 1570 0 0 {name=l100 sig_type=std_logic lab=XTAIL}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l101 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MX11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 1570 0 0 {name=l104 sig_type=std_logic lab=XTAIL}
-C {devices/lab_pin.sym} 1480 1600 0 0 {name=l105 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 1520 1630 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1520 1600 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MX12 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1820 1570 0 0 {name=l108 sig_type=std_logic lab=XTAIL}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l109 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 1820 1630 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1600 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MX3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l13 sig_type=std_logic lab=XA}
