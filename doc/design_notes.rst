@@ -127,8 +127,20 @@ Converter restorer without a clear
 Reset pulse lost
    With the delay inverter sized backwards (weak pull-up) the delayed node never rose, so there was no reset pulse and a spurious partial reset at the CLK rise; with both devices long the pulse was 280 to 325 ps. A 0.3u/0.3u pull-down, a normal pull-up and a 1.5u NAND pull-down give 82 to 89 ps.
 
+Converter fired from the heavy tracking clock
+   The sense-amplifier converter that replaced the restorer first took its clock as the inverse of LCKB, whose load (the track switch and its wire) made it fire 200 ps after CLK at slow, so the converter took 267 ps. Its own inverter pair on the spine fires it 183 ps after CLK at slow, and it takes 186 ps from the latch's half swing to D. Once LCKB came from a plain inverter, RSTB only reached 0.72 V at slow; a 0.5 um delay device and 1.5u NAND pull-downs restore a 122 ps pulse. Falling D was 20 to 28 ps slower (one more stage); a skewed inverter on XM and a stronger pull-down bring the edges within 2 to 13 ps. A static-current window that caught the precharge read 30 to 50 uA; between precharge and firing it reads 0.4 to 1.2 uA.
+
 Floating converter header
    With the header off, the header node and one internal node are pumped to about 1.3 V by the rising latch outputs through the input devices' gate capacitance, which forward-biases the well junction. It is likely part of the 12 uA drawn during tracking at slow.
+
+Refresh phase lines too slow for the larger switches
+   With the subtractor's gates at 12u the pin's 3u/6u passgate and a 4u/8u inverter drove about 1.2 pF a line, and at slow the far slice saw PH2 fall from 1.0 V to 0.2 V in about 1 ns and PH1 rise over 1.3 ns, so the refresh edges ran into the tracking phase. Two inverter stages a line, the last 24u/48u in fingers, give about 100 ps at the far slice at slow, with the non-overlap kept. The phase power is then 1.65 mW at tt, set by the switch gates' C V^2 f rather than by the buffers, and the input and tap gates went back to 8u (1.37 mW, memory 0.16 of a step at slow instead of 0.09).
+
+Staircase at slow
+   With the matched fixed point, the faster phase lines and VCMX settled before the refresh starts, the staircase at slow still resolves 1 of 16 steps: slices 0 to 2 read 1 through the first eight steps and the others fire about five steps late. VCMX sags from 0.78 V to 0.72 V with 41 mV of ripple once the refresh runs (50 mV and 40 mV at tt, where all 16 steps resolve). The trim bench, which holds one slice, finds every threshold within 9 mV after trim at slow, so the fault needs the whole column. It was not traced further; a stiffer VCMX under the refresh is the next thing to try.
+
+Preamplifier overload at slow, -40 C
+   In the delay bench at slow, -40 C slice 14 never switches in the rising case: after the -0.6 V hold its X is +35.6 mV at the sampling edge, as it should be, but the preamplifier's output is still -126 mV. At 105 C the same case gives +16.6 mV and 407.6 ps. A 2u equaliser in place of 0.5u did not change it (-126 mV). The hold overdrives the pair by more than 1 V, so its tail node and outputs must recover within one cycle; the cause is not traced.
 
 Ladder and refresh
 ------------------

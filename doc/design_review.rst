@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, read a second time (R1, R2), and reviewed again after the first cells landed (L1 to L4) and after the latch, clocks and budgets were revised (V1 to V10). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Figures are from the schematic and the named bench, at the typical corner (tt, 1.2 V, 27 C) unless a corner is named; slow is ss, 1.08 V, -40 C and fast is ff, 1.32 V, 105 C. "Not built yet" means that the run does not exist and the item stands in ``signoff/pending``.
+The plan was reviewed before design work, read a second time (R1, R2), and reviewed again after the first cells landed (L1 to L4) after the latch, clocks and budgets were revised (V1 to V10), after the whole first cut ran (W1 to W8) and after the plan was revised for it (P1 to P6). Each row gives the failing case, its severity, the fix, and the test or run that covers it. Figures are from the schematic and the named bench, at the typical corner (tt, 1.2 V, 27 C) unless a corner is named; slow is ss, 1.08 V, -40 C and fast is ff, 1.32 V, 105 C. "Not built yet" means that the run does not exist and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,73 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - minor
      - step x gm / 2; unit 0.8 uA for 0.22 mS
      - trimrange bench: step 8.8 mV at tt, 10.6 mV at slow with 0.82 uA units; preamp bench 7.96 mV at tt
+   * - W1
+     - Refresh settles X at VCMX + k (VIN - TAP) with k 0.80 to 0.87, so X carries (alpha - k) of each input move
+     - serious
+     - Bucket 275 fF with B on the top plate, X-side switches small and input and tap gates 12u (equal n and p), so that Cpb/Cb follows Cx/Cc
+     - switch bench: alpha 0.981 / 0.982 / 0.980 and k at full scale 0.985 / 0.973 / 0.984 at tt / slow / fast; within 50 mV of the threshold k is 0.957 at slow (alpha - k 0.025, over the 0.01 aimed for); convergence 0.34 / 0.28 / 0.36 a refresh; X error at the crossing of a full-scale 20 MHz tone -0.65 / 2.79 / -0.61 mV (25 to 30 mV in the first cut). Delay bench at slow, 105 C: X at the sampling edge 66 and -73 mV at slice 7, 39 and -42 mV at slice 14, where 37 mV is meant (first cut: 110 to 160 mV). Cpa + Cpb stays over 10 fF (open)
+   * - W2
+     - VCMX cannot deliver the refresh charge
+     - serious
+     - Buffer with an 8u/1u pair, 16u/1u mirror, eight tail units and 5 pF decoupling
+     - vcmx bench: 91 deg at every corner; bias bench: settles in 118 ns at slow; staircase bench: VCMX sags to 0.73 V at tt and 0.72 V at slow during the steps, with 41 mV of ripple, against 10 mV (open, pending)
+   * - W3
+     - Preamplifier gain not held, output slow at slow
+     - serious
+     - Incremental-replica loop on VBPA, trim DAC common mode returned by a PMOS pair, outputs equalised by RSTB
+     - preamp bench: gain 3.12 to 3.28 at slow, 3.29 to 3.52 at tt, 3.59 to 3.95 at fast (-40 and 105 C); output time constant 232 to 274 ps at slow, over 150 ps, so the outputs are equalised during reset; gainloop bench 68 to 89 deg; noise bench 0.76 mV at fast (1.74 mV in the first cut). The hysteresis bench exists but has not given a band yet (pending)
+   * - W4
+     - Converter slow, lopsided, loses its state
+     - serious
+     - Clocked NMOS-input sense amplifier from its own inverter pair, static output with keeper
+     - clock bench: 186 / 70 / 17 ps from the latch's half swing to D at slow / tt / fast (180 ps aimed for at slow), edges within 2 to 13 ps, D agrees with the latch in every cycle at every corner; the 20-sample run at slow was not made
+   * - W5
+     - Clock path 1.6 slow FO4 and 2.8 mW; clock sources uncounted
+     - serious
+     - The CLK pin's wire is the regeneration spine; phase buffers of two fingered stages; the staircase counts the CLK, PH1 and PH2 pins
+     - clock bench: CLK to LCK 22 to 24 ps, clock power 1.55 mW at tt counting the pin; phase power 1.65 mW at tt against 0.4 mW, set by the larger subtractor gates (open); staircase_bottom bench at tt: 9.30 mW with 0.20 mW from the clock pins (power row open)
+   * - W6
+     - Benches misled the design
+     - serious
+     - 1 Tohm shunt in every slice bench, runs void on the transient operating point, presets of X and the bucket plates, block benches loaded as in the slice, wire estimates in vq_slice
+     - op_check after every slice deck and the command benches' failure check (unit test); trim bench with bucket presets (slices 0 and 14 had lost their thresholds without them); preamp bench on vq_bias with the latch and trim DAC
+   * - W7
+     - CI would not finish on a 2-core machine
+     - serious
+     - Fewer trim probes, a shorter first delay hold, CPU minutes printed by .ci/run
+     - .ci/run prints its CPU minutes; see the README cost table and the closing CI run
+   * - W8
+     - Latch has no margin for the drawn slice
+     - serious
+     - 0.8 V swing, 28 tail units, 8u clock switches, half-width reset, converter input 1.0u
+     - regen bench with the wire estimates: 29.5 / 39.6 ps at slow, 35.8 / 31.1 ps at tt, 32.0 / 38.4 ps at fast (-40 / 105 C), inside 40 ps
+   * - P1
+     - A floor on k alone cannot be met with real switches at slow
+     - serious
+     - Match the ratios, larger bucket, memory in steps printed
+     - switch bench: memory a step (alpha - k near the threshold over the convergence) 0.091 at slow (0.68 before), 0.004 at tt, 0.005 at fast
+   * - P2
+     - Triode loads leave triode at a gain of 4, drop starves the latch
+     - serious
+     - Gain 3 to 4, trim common mode off the loads
+     - preamp bench: load drop 131 to 188 mV at slow, 172 to 235 mV at fast, within 0.3 V
+   * - P3
+     - Noise bench gives X no DC level
+     - serious as reported, not a fault
+     - X held at VCMX through 100 Mohm noiseless resistors and checked
+     - noise bench
+   * - P4
+     - CI budget does not close
+     - minor
+     - Each long bench budgeted in the README; shorter trim and delay runs
+     - README cost table; .ci/run CPU minutes
+   * - P5
+     - Power table's first-cut column does not add up
+     - minor
+     - Block benches and the staircase figure both stated
+     - README power split and the staircase power figure
+   * - P6
+     - Alpha below 0.975 at the fast MIM corner
+     - minor
+     - Floor 0.96 with alpha matched to k
+     - switch bench at fast: alpha 0.980, k 0.984
