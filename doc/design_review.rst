@@ -171,7 +171,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - VCMX cannot deliver the refresh charge
      - serious
      - Buffer with an 8u/1u pair, 16u/1u mirror, eight tail units and 5 pF decoupling
-     - vcmx bench: 91 deg at every corner; bias bench: settles in 118 ns at slow; staircase bench: VCMX sags to 0.73 V at tt and 0.72 V at slow during the steps, with 41 mV of ripple, against 10 mV (open, pending)
+     - vcmx bench: 91 deg at every corner; bias bench: settles in 118 ns at slow; staircase bench: VCMX sags to 0.72 V at tt and at slow during the steps, with 41 to 49 mV of ripple, against 10 mV (open, pending)
    * - W3
      - Preamplifier gain not held, output slow at slow
      - serious
@@ -186,7 +186,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - Clock path 1.6 slow FO4 and 2.8 mW; clock sources uncounted
      - serious
      - The CLK pin's wire is the regeneration spine; phase buffers of two fingered stages; the staircase counts the CLK, PH1 and PH2 pins
-     - clock bench: CLK to LCK 22 to 24 ps, clock power 1.55 mW at tt counting the pin; phase power 1.65 mW at tt against 0.4 mW, set by the larger subtractor gates (open); staircase_bottom bench at tt: 9.30 mW with 0.20 mW from the clock pins (power row open)
+     - clock bench: CLK to LCK 22 to 24 ps, clock power 1.55 mW at tt counting the pin; phase power 1.28 mW at tt against 0.4 mW, set by the subtractor gates (open); staircase bench at tt: 8.94 mW with 0.20 mW from the clock pins, after the phase drivers and the subtractor gates were cut back (9.30 mW before), so the power row is met with no margin
    * - W6
      - Benches misled the design
      - serious
