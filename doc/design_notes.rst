@@ -133,6 +133,9 @@ Converter fired from the heavy tracking clock
 Floating converter header
    With the header off, the header node and one internal node are pumped to about 1.3 V by the rising latch outputs through the input devices' gate capacitance, which forward-biases the well junction. It is likely part of the 12 uA drawn during tracking at slow.
 
+Regeneration regressed at slow, 105 C
+   The clean-clone CI run gave 47.0 ps at slow, 105 C and 44.97 ps at fast, 105 C, against 39.6 and 38.4 ps in the regen runs made before the sense-amplifier converter, the larger subtractor gates, the gain loop's start-up and the stronger phase drivers went in. The regeneration starts within 0.3 mV of balance there, so the fit runs from 10 mV. Halving the converter's input pair (0.5u) gave 45.02 ps, so the converter's input is only part of it; that change was not kept. The row fails CI until this is traced.
+
 Refresh phase lines too slow for the larger switches
    With the subtractor's gates at 12u the pin's 3u/6u passgate and a 4u/8u inverter drove about 1.2 pF a line, and at slow the far slice saw PH2 fall from 1.0 V to 0.2 V in about 1 ns and PH1 rise over 1.3 ns, so the refresh edges ran into the tracking phase. Two inverter stages a line, the last 24u/48u in fingers, give about 100 ps at the far slice at slow, with the non-overlap kept. The phase power is then 1.65 mW at tt, set by the switch gates' C V^2 f rather than by the buffers, and the input and tap gates went back to 8u (1.37 mW, memory 0.16 of a step at slow instead of 0.09).
 
