@@ -201,7 +201,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - Latch has no margin for the drawn slice
      - serious
      - 0.8 V swing, 28 tail units, 8u clock switches, half-width reset, converter input 1.0u
-     - regen bench with the wire estimates: 29.5 / 39.6 ps at slow, 35.8 / 31.1 ps at tt, 32.0 / 38.4 ps at fast (-40 / 105 C), inside 40 ps
+     - regen bench with the wire estimates: 29.5 / 39.6 ps at slow, 35.8 / 31.1 ps at tt, 32.0 / 38.4 ps at fast (-40 / 105 C) before the converter and phase-driver changes; the clean-clone CI run then gave 47.0 ps at slow, 105 C (open, design notes)
    * - P1
      - A floor on k alone cannot be met with real switches at slow
      - serious

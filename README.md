@@ -9,7 +9,7 @@ visor-quant is a production-trimmed 4-bit flash quantizer hard macro for the loo
  vq_clkgen: CLK -> spines; vq_clklocal in each slice: latch clocks, reset, C2C clock
 ```
 
-Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines and, inside the slice, on X, the preamplifier and latch outputs, the local clocks and D. Nothing is drawn yet. On the schematic the whole flash resolves the staircase at tt, the regeneration, noise, start-up and stability rows hold at every corner, and the threshold after trim holds in every mismatch sample that has been run. The power at tt is met with no margin (8.94 mW); the staircase at slow and the delay at -40 C are missed, the model, the trim search logic and the layout are not done, and every open item stands in `signoff/pending`.
+Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines and, inside the slice, on X, the preamplifier and latch outputs, the local clocks and D. Nothing is drawn yet. On the schematic the whole flash resolves the staircase at tt, the regeneration, noise, start-up and stability rows hold at every corner, and the threshold after trim holds in every mismatch sample that has been run. The power at tt is met with no margin (8.94 mW); the staircase at slow, the delay at -40 C and, in the last CI run, the regeneration time constant at slow and 105 C (47.0 ps) are missed, the model, the trim search logic and the layout are not done, and every open item stands in `signoff/pending`.
 
 ## Ports
 
@@ -32,10 +32,10 @@ Every figure is from the schematic with estimated wire loads (no layout exists y
 | Staircase, steps resolved with no bubble | 16 of 16 | 1 of 16 | not run after the last changes | 16 | staircase |
 | Staircase after a wake-up at code 0 | 16 of 16 | not run | not run | | staircase_bottom |
 | Macro power, input toggling between the extreme codes, counting the CLK, PH1 and PH2 pins | 8.94 mW, of which 0.20 mW from the pins | 5.74 mW (before the last power changes) | | 9 mW at tt | staircase |
-| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 4.5 mV | 9 mV (before the last subtractor resize) | 5.5 mV | 15 mV | trim |
-| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 9.9 / 9.3 / 9.6 mV | 9.5 / 8.6 / 8.3 mV | 10.8 / 9.7 / 11.3 mV | 8 mV, stretch | trim |
+| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 4.5 mV | 13 mV in the clean-clone CI run (9 mV before the last subtractor resize) | 5.5 mV | 15 mV | trim |
+| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 9.9 / 9.3 / 9.6 mV | 14.8 to 17.7 mV in the clean-clone CI run (8.3 to 9.5 mV before the last subtractor resize) | 10.8 / 9.7 / 11.3 mV | 8 mV, stretch | trim |
 | Delay, CLK to D at 0.5 LSB after an opposite full-scale hold, worst of slices 7 and 14 both ways | slice 14 rising never switches / 269.0 ps | slice 14 rising never switches / 407.6 ps | 190.8 / 194.7 ps | 400 ps (extracted) | delay |
-| Latch regeneration time constant | 35.8 / 31.1 ps | 29.5 / 39.6 ps | 32.0 / 38.4 ps | 45 ps (extracted), 40 ps aimed for | regen |
+| Latch regeneration time constant | 27.3 / 41.7 ps | 31.7 / 47.0 ps | 40.3 / 45.0 ps | 45 ps (extracted), 40 ps aimed for | regen, in the clean-clone CI run (29.5 / 39.6 ps at slow before the converter and phase-driver changes) |
 | Input-referred noise of preamplifier and tracking latch, .noise estimate | 0.67 mV | 0.62 mV | 0.74 mV | 1.5 mV | noise |
 | Swing loop phase margin | 70.6 deg | 70.9 deg | 70.7 deg | 50 deg | swingloop |
 | Trim reference phase margin | 70.3 deg | 71.6 deg | 70.2 deg | 50 deg | trimref |
