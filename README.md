@@ -30,9 +30,9 @@ Every figure is from the schematic with estimated wire loads (no layout exists y
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Staircase, steps resolved with no bubble | 16 of 16 | 1 of 16 | not run after the last changes | 16 | staircase |
-| Staircase after a wake-up at code 0 | 16 of 16 | not run | not run | | staircase_bottom |
+| Staircase after a wake-up at code 0 | 16 of 16 (before the last subtractor and phase-driver changes) | not run | not run | | staircase_bottom |
 | Macro power, input toggling between the extreme codes, counting the CLK, PH1 and PH2 pins | 8.94 mW, of which 0.20 mW from the pins | 5.74 mW (before the last power changes) | | 9 mW at tt | staircase |
-| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 4.5 mV | 13 mV in the clean-clone CI run (9 mV before the last subtractor resize) | 5.5 mV | 15 mV | trim |
+| Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 4.5 mV (own run, before the phase-driver change) | 13 mV in the clean-clone CI run (9 mV before the last subtractor resize) | 5.5 mV | 15 mV | trim |
 | Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 9.9 / 9.3 / 9.6 mV | 14.8 to 17.7 mV in the clean-clone CI run (8.3 to 9.5 mV before the last subtractor resize) | 10.8 / 9.7 / 11.3 mV | 8 mV, stretch | trim |
 | Delay, CLK to D at 0.5 LSB after an opposite full-scale hold, worst of slices 7 and 14 both ways | slice 14 rising never switches / 269.0 ps | slice 14 rising never switches / 407.6 ps | 190.8 / 194.7 ps | 400 ps (extracted) | delay |
 | Latch regeneration time constant | 27.3 / 41.7 ps | 31.7 / 47.0 ps | 40.3 / 45.0 ps | 45 ps (extracted), 40 ps aimed for | regen, in the clean-clone CI run (29.5 / 39.6 ps at slow before the converter and phase-driver changes) |
@@ -57,14 +57,14 @@ The staircase at slow, the delay's rising case at slice 14 at -40 C and the trim
 
 | Block | Power | Plan | Bench |
 |---|---|---|---|
-| 15 CML latches, about 230 uA each at 0.8 V of swing | about 4.1 mW | 3.60 mW | regen, swing loop replica |
+| 15 CML latches, about 230 uA each at 0.8 V of swing | about 4.1 mW, estimated as 15 x 0.8 V / 3.5 kohm x 1.2 V, not measured | 3.60 mW | bias (replica swing 796 mV) |
 | 15 preamplifiers | 0.53 to 0.89 mW (-40 to 105 C) | 0.80 mW with the loop | preamp |
 | 15 trim DACs | 0.26 mW | 0.25 mW | preamp |
 | 15 converters, D toggling every cycle into 20 fF | 0.79 mW | 0.50 mW | clkgen |
 | 1 GHz clock, counting the CLK pin | 1.55 mW | 1.70 mW | clkgen |
-| Refresh phases, counting the PH pins | 1.37 mW (1.65 mW with the earlier 12u subtractor gates) | 0.40 mW | clkgen |
+| Refresh phases, counting the PH pins | 1.28 mW with the 16u/32u line drivers (1.37 mW with 24u/48u, 1.65 mW with 12u subtractor gates) | 0.40 mW | clkgen |
 | vq_bias (loops, gain loop, VCMX) | 0.58 mW | 0.40 mW | bias |
-| Ladder | 0.39 mW | 0.40 mW | staircase |
+| Ladder | 0.39 mW, from the VREFP and VREFN currents | 0.40 mW | staircase at tt |
 
 ## Using it
 
