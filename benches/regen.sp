@@ -45,13 +45,14 @@ rinm inm_src vinm 25
 vthi thi 0 pwl(0 0 {tramp} {vdd})
 
 xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
-xclk clk ph1 ph2 clkt clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
-xdut vinp vinm uprev utap dprev dtap 0 0 0 thi clkt clkc ph1t ph1c ph2t ph2c
+xclk clk ph1 ph2 clkt_gen clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
+xdut vinp vinm uprev utap dprev dtap 0 0 0 thi clk clkc ph1t ph1c ph2t ph2c
 + vbn vbpa vbl vbt vcmx d vdd vss vq_slice
 cd d 0 20f
 
-* column wire on the spines
-cclkt clkt 0 200f
+* The CLK pin is the regeneration spine, as in the macro: the other fourteen
+* slices and the column wire load it to 0.39 pF in all.
+cclk clk 0 360f
 cclkc clkc 0 200f
 
 * latch output difference

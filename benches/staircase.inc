@@ -1,7 +1,7 @@
 * Staircase stimulus, loads and measures, shared by the staircase decks
 .include spice/vq_flash.spice
 * The transient runs at reltol 1e-3: the steps sit 37 mV from every threshold.
-.option reltol=1e-3
+.option reltol=1e-3 klu
 * 1 Tohm on every node, since X has no DC path
 .option rshunt=1e12
 

@@ -68,13 +68,14 @@ vmsb msb 0 pwl(0 0 {toff0} 0 {toff0+30p} {vdd} {toff8} {vdd} {toff8+30p} 0
 + {toff7} 0 {toff7+30p} {vdd})
 
 xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
-xclk clk ph1 ph2 clkt clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
-xdut vinp vinm uprev utap dprev dtap low low low msb clkt clkc ph1t ph1c ph2t ph2c
+xclk clk ph1 ph2 clkt_gen clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
+xdut vinp vinm uprev utap dprev dtap low low low msb clk clkc ph1t ph1c ph2t ph2c
 + vbn vbpa vbl vbt vcmx d vdd vss vq_slice
 cd d 0 20f
 
-* column wire on the spines
-cclkt clkt 0 200f
+* The CLK pin is the regeneration spine, as in the macro: the other fourteen
+* slices and the column wire load it to 0.39 pF in all.
+cclk clk 0 360f
 cclkc clkc 0 200f
 
 * latch output difference, and the window times for the control block

@@ -85,6 +85,9 @@ Gain loop on VBPA
 Gain loop lost at start-up
    After a 20 ns supply ramp the startup bench found VBPA at 0.63 V against 0.49 V for the copy started by force (tt), and at slow and at three of the four crossings too. The replica drains had fallen to 0.05 V: once VBPA was high enough that the replica loads could not carry their sinks, the loop amplifier's inputs sat at ground, its pair was off, and nothing pulled VBPA back. A start-up device now holds VBPA low while a weak pull-up and a VBN-driven device keep its gate high; held only until the constant-gm core ran, the loop still landed in that state, so the release waits for VBN, which also runs the amplifier and the sinks. The bias then took 1294 ns at slow, because the loop amplifier's quarter-unit tail slewed the 2.4 pF Miller capacitor at about 1 mV/ns. The pair now has a full tail unit with 20 um rppd degeneration, which keeps the crossover near where the quarter unit put it: start-up 320.6 ns at slow, 230 to 245 ns at the crossings, phase margin 68 to 89 degrees.
 
+Gain loop lost again once VCMX woke late
+   The start-up device fixed the standalone bias, but in the benches that hold a slice VCMX wakes much later than VBN (0.49 V at 100 ns, 0.71 V at 150 ns at slow, where the slices load it). The loop is released while the replicas' input devices, whose gates sit on VCMX, are still off, so it sees no error and leaves VBPA near 0.5 V. When VCMX comes up the replica drains fall to 0.03 V, the amplifier's pair is off, and the loop stays there: at slow, -40 C the trimrange probe found the preamplifier outputs at 0.06 V and the latch deciding on nothing, and at slow, 105 C the regen bench regenerated from 0.26 mV with the tracking pair off. This explains the regen bench's start at slow, 105 C, and very likely the staircase at slow. A detector now watches DA: an inverter that trips near 0.7 V at slow (0.5 V at tt, 0.6 V at fast, while DA sits at 0.9 V or more) drives OA high, which turns the output device off, and pulls VBPA low, which turns the loads fully on. Pulling only VBPA low gave a limit cycle, since the output device was still on when the pull-down let go; pulling only OA high coupled OA's step onto VBPA through the Miller capacitor and left VBPA at 0.8 V for 200 ns. With both, the trimrange probe at slow settles VBPA at 0.36 V by 200 ns, the value of the forced operating point, and the gainloop bench keeps 87.7 / 84.4 / 64.9 degrees at tt, slow and fast. The startup bench did not show the fault, because its VCMX wakes with no slices on it.
+
 Preamplifier and trim DAC
 -------------------------
 
@@ -134,16 +137,16 @@ Floating converter header
    With the header off, the header node and one internal node are pumped to about 1.3 V by the rising latch outputs through the input devices' gate capacitance, which forward-biases the well junction. It is likely part of the 12 uA drawn during tracking at slow.
 
 Regeneration regressed at slow, 105 C
-   The clean-clone CI run gave 47.0 ps at slow, 105 C and 44.97 ps at fast, 105 C, against 39.6 and 38.4 ps in the regen runs made before the sense-amplifier converter, the larger subtractor gates, the gain loop's start-up and the stronger phase drivers went in. The regeneration starts within 0.3 mV of balance there, so the fit runs from 10 mV. Halving the converter's input pair (0.5u) gave 45.02 ps, so the converter's input is only part of it; that change was not kept. The row fails CI until this is traced.
+   The clean-clone CI run gave 47.0 ps at slow, 105 C and 44.97 ps at fast, 105 C, against 39.6 and 38.4 ps in the regen runs made before the sense-amplifier converter, the larger subtractor gates, the gain loop's start-up and the stronger phase drivers went in. Probes of the regen deck found three causes stacked. At slow, 105 C the gain loop had landed in its second stable state (see the gain loop notes), so the preamplifier outputs sat at 0.09 V, the tracking pair carried nothing and the regeneration started from 0.26 mV, which put the fit window 261 to 347 ps after the clock, just when the converter fires. The converter's firing slows the latch while the difference is still small: its tail falls about 0.6 V, the latch outputs' common mode dips 20 to 30 mV, and the local time constant rises from about 40 to 55 ps (slow, 105 C) and from 38 to 52 ps (fast, 105 C); with its clock held low the bench gave 40.6 ps. And the benches that hold one slice clocked it through vq_clkgen's small passgate and 200 fF, 88 ps to 50 % at slow, while the macro drives the regeneration spine from the CLK pin (22 ps), so the tracking pair kept current through the hand-over. Those benches now drive CLKT from the CLK pin with 360 fF for the other slices and the column wire. With the gain loop recovered and the pin clock, the regen bench gives 37.97 ps at slow, -40 C and 48.70 ps at slow, 105 C.
 
 Refresh phase lines too slow for the larger switches
    With the subtractor's gates at 12u the pin's 3u/6u passgate and a 4u/8u inverter drove about 1.2 pF a line, and at slow the far slice saw PH2 fall from 1.0 V to 0.2 V in about 1 ns and PH1 rise over 1.3 ns, so the refresh edges ran into the tracking phase. Two inverter stages a line, the last 24u/48u in fingers, give about 100 ps at the far slice at slow, with the non-overlap kept. The phase power is then 1.65 mW at tt, set by the switch gates' C V^2 f rather than by the buffers, and the input and tap gates went back to 8u (1.37 mW, memory 0.16 of a step at slow instead of 0.09).
 
 Staircase at slow
-   With the matched fixed point, the faster phase lines and VCMX settled before the refresh starts, the staircase at slow still resolves 1 of 16 steps: slices 0 to 2 read 1 through the first eight steps and the others fire about five steps late. VCMX sags from 0.78 V to 0.72 V with 41 mV of ripple once the refresh runs (50 mV and 40 mV at tt, where all 16 steps resolve). The trim bench, which holds one slice, finds every threshold within 9 mV after trim at slow, so the fault needs the whole column. It was not traced further; a stiffer VCMX under the refresh is the next thing to try.
+   With the matched fixed point, the faster phase lines and VCMX settled before the refresh starts, the staircase at slow still resolves 1 of 16 steps: slices 0 to 2 read 1 through the first eight steps and the others fire about five steps late. VCMX sags from 0.78 V to 0.72 V with 41 mV of ripple once the refresh runs (50 mV and 40 mV at tt, where all 16 steps resolve). The trim bench, which holds one slice, finds every threshold within 9 mV after trim at slow, so the fault needs the whole column. It was not traced further; a stiffer VCMX under the refresh is the next thing to try. The trimrange probe at slow later pointed to the gain loop's second stable state (see the gain loop notes).
 
 Preamplifier overload at slow, -40 C
-   In the delay bench at slow, -40 C slice 14 never switches in the rising case: after the -0.6 V hold its X is +35.6 mV at the sampling edge, as it should be, but the preamplifier's output is still -126 mV. At 105 C the same case gives +16.6 mV and 407.6 ps. A 2u equaliser in place of 0.5u did not change it (-126 mV). The hold overdrives the pair by more than 1 V, so its tail node and outputs must recover within one cycle; the cause is not traced.
+   In the delay bench at slow, -40 C slice 14 never switched in the rising case: after the -0.6 V hold its X was +35.6 mV at the sampling edge, as it should be, but the preamplifier's output was still -126 mV. The triode loads sit close to saturation at slow, -40 C (0.21 V of gate overdrive against 0.14 V across the load), so a load gives only about 10 % above its working current. During the hold the whole tail current runs through one side, that load saturates, and its output falls to the tail node (0.16 to 0.33 V against about 0.94 V at balance). After the step the output climbs only at the load's spare current into about 16 fF, about 0.8 V/ns. The RSTB equaliser barely conducts at slow, because the reset pulse reaches only about 0.28 V for about 80 ps there, which is why a 2u equaliser changed nothing. Two PMOS diodes across the outputs, off at balance, now limit the hold's output swing from about 1.0 V to 0.66 V: tt, -40 C then gives 275.1 ps, and slice 14 at slow, -40 C reaches -47.7 mV at the latch input, still the wrong sign. Narrower loads (0.3u) recovered faster but railed the gain loop at slow, 105 C; 0.6u loads pushed the replica drop at fast out of its window; PMOS diodes from each output to VDD conducted at fast, 105 C. A deeper reset pulse, or an equaliser on a true-polarity reset, is the next thing to try.
 
 Ladder and refresh
 ------------------

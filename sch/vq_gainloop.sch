@@ -362,3 +362,46 @@ C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=RD2 w=0.5u l=20u model=rppd body=VSS 
 C {devices/lab_pin.sym} 1200 1470 0 0 {name=l195 sig_type=std_logic lab=OS2}
 C {devices/lab_pin.sym} 1200 1530 0 0 {name=l196 sig_type=std_logic lab=OTS}
 T {matches RD1} 1160 1545 0 0 0.2 0.2 {}
+T {recovery: the replicas' saturated side starves the amplifier, so a detector on DA turns MCS off and pulls VBPA low} -40 1680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MDT1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l700 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1830 0 0 {name=l701 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l702 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 20 1800 0 0 {name=l703 sig_type=std_logic lab=VDD}
+T {trips near 0.7 V at slow, 0.5 V at tt, DA sits 0.2 V higher} -40 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MDT2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 320 1770 0 0 {name=l704 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 320 1830 0 0 {name=l705 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 1800 0 0 {name=l706 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 320 1800 0 0 {name=l707 sig_type=std_logic lab=VSS}
+T {weak pull-down sets the high trip point} 260 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MDT3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 620 1770 0 0 {name=l708 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 1830 0 0 {name=l709 sig_type=std_logic lab=DLB}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l710 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 620 1800 0 0 {name=l711 sig_type=std_logic lab=VDD}
+T {inverter for the OA pull-up} 560 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MDT4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 920 1770 0 0 {name=l712 sig_type=std_logic lab=DLB}
+C {devices/lab_pin.sym} 920 1830 0 0 {name=l713 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1800 0 0 {name=l714 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 920 1800 0 0 {name=l715 sig_type=std_logic lab=VSS}
+T {inverter for the OA pull-up} 860 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MDT5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1220 1770 0 0 {name=l716 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1830 0 0 {name=l717 sig_type=std_logic lab=OA}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l718 sig_type=std_logic lab=DLB}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l719 sig_type=std_logic lab=VDD}
+T {OA high: MCS off, so the Miller cap starts from the safe side} 1160 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MDT6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1520 1770 0 0 {name=l720 sig_type=std_logic lab=VBPA}
+C {devices/lab_pin.sym} 1520 1830 0 0 {name=l721 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 1800 0 0 {name=l722 sig_type=std_logic lab=DL}
+C {devices/lab_pin.sym} 1520 1800 0 0 {name=l723 sig_type=std_logic lab=VSS}
+T {loads fully on until DA is back in the amplifier range} 1460 1845 0 0 0.2 0.2 {}

@@ -76,3 +76,17 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l34 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l35 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {equaliser, clears the outputs during reset: 2u so that an overload at slow is gone by the next edge} -40 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MCLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l37 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l38 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l39 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l40 sig_type=std_logic lab=VDD}
+T {swing clamp, off at balance: keeps an overloaded output near one threshold of the other} 260 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MCLM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l42 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l43 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {swing clamp, the other direction} 560 -255 0 0 0.2 0.2 {}
