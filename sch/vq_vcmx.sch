@@ -83,7 +83,7 @@ T {matches MX5} 1760 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1200 0 0 {name=CVCMX model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 1170 0 0 {name=l90 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 2100 1230 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {decoupling, 5 pF: thirty VCMX switches draw about 1.3 fC each
-as PH1 opens and return it as PH1 closes, 40 fC in all,
-which this holds to about 7 mV while the buffer (2 to 7 MHz)
-only restores the average} 2060 1245 0 0 0.2 0.2 {}
+T {decoupling, 5 pF: thirty VCMX switches draw about 2.8 fC each
+as PH1 opens and return it as PH1 closes (85 fC in all), so VCMX
+steps by 15 to 18 mV at each PH1 edge at slow (about 20 mV
+peak to peak). The buffer (2 to 7 MHz) only restores the average} 2060 1245 0 0 0.2 0.2 {}
