@@ -81,7 +81,7 @@ cd14 d14 0 20f
 let tsteps = 280n
 let tstep = 4n
 let ttoggle = 344n
-tran 20p 357n
+tran 20p 357n 0 100p
 meas tran vddval find v(vdd) at=tsteps
 
 * bias lines when the steps start, and 100 ns earlier

@@ -1,7 +1,7 @@
 vq_slice trim range: threshold of slice 7 at trim codes 0, 7, 8 and 15
 * The differential input rises at 1 mV/ns in two ramps, the first through
 * codes 0 and 8, the second through codes 7 and 15. CLK runs only in a 40 mV
-* window around each code's threshold as found at tt, slow and fast, and the
+* window around each code's threshold as found at slow, and the
 * refresh runs throughout. A threshold is the input at the clock edge where
 * the latch first decides high, less half the 1 mV the input moves in a cycle.
 * Every crossing is on a rising ramp, so the refresh loop's lag is common to
@@ -9,7 +9,7 @@ vq_slice trim range: threshold of slice 7 at trim codes 0, 7, 8 and 15
 * 1 Tohm on every node, since X has no DC path
 .option rshunt=1e12
 .param rate=1e6 tramp=20n tph=30n
-.param c0=-78m c8=3m c7=-9m c15=67m w=20m lead=3m
+.param c0=-75m c8=2m c7=-7m c15=70m w=20m lead=3m
 .param ton0=260.75n
 .param toff0={ton0+(2*w+lead)/rate}
 .param ton8={ton0+(c8-c0)/rate} toff8={ton8+(2*w+lead)/rate}
