@@ -79,6 +79,9 @@ Trim unit current and VCMX
 VCMX buffer
    The first cut's VCMX ripple was the thirty VCMX switches' channel charge on 0.94 pF, a square wave at PH1's edges rather than a sag. The buffer's 4u/2u mirror left its input pair in triode (88 mV of offset at fast), and a two-stage symmetric version had -30 mV of offset from unequal drain voltages. The buffer is a five-transistor amplifier with an 8u/1u pair, a 16u/1u mirror and 5 pF of decoupling, and thirty subtractors then leave 4 to 9 mV of ripple. With three tail units the 5 pF took 232 ns to settle at slow, and the staircase at slow started its refresh with VCMX at 0.48 V; eight units settle it in 118 ns. Its level stays 5 to 15 mV below CMREF, because the pair's drains sit up to 0.27 V apart at slow, where the pair is in weak inversion; longer devices made it worse (-19.7 mV with L 2u), a 16u/4u pair gave -7.8 mV.
 
+VCMX sags under the refresh
+   In the staircase VCMX runs 0.70 to 0.75 V during the steps at slow, 0.72 to 0.77 V at tt and 0.74 to 0.79 V at fast, against about 0.80 V. A DC load sweep of vq_bias at slow found why: the five-transistor buffer has about 3.4 kohm of output resistance (its pair gives only about 0.29 mS), 13.8 mV of offset with no load, and it collapses at 35 uA. The thirty X nodes wake at the input's common mode (0.596 V) and the refresh lifts them about 0.18 V, which still draws 12 to 25 uA at 280 ns, so VCMX sits 85 to 94 mV low through the steps. Fourteen tail units in place of six gained only 20 mV, and a 4:1 partial-diode mirror halved the resistance (-66.7 mV at worst, 17 % more bias current). The ripple a refresh, 20 to 23 mV, is mostly the VCMX switches' channel charge, about 2.8 fC a switch at each PH1 edge; a 2u/0.3u PMOS dummy on the opposite phase with both ends on VCMX took it to 16 to 18 mV, and a 4u dummy over-cancelled it (25 mV, inverted). These figures are from scratch decks of the flash with the latches cut out, which reproduce the staircase bench's VCMX at slow. A buffer with a low-impedance output stage is the fix; the staircase itself resolves every step at every corner.
+
 Gain loop on VBPA
    A replica load held at the load's current and at a drop of k x Rc kept the gain only between 2.84 and 5.24, because the gain follows the triode load's small-signal resistance while the loop held its large-signal one, and their ratio (Vov - V/2)/(Vov - V) moves with the drop. The loop now holds the small-signal resistance: two replica loads at 0.75 I and 1.25 I, and 4.83 constant-gm resistor units between them carrying the difference. Three traps were met on the way. Replica sinks made of bare tail units carried 15.7 uA against the load's 10.3 uA, because the preamplifier's tail units sit at 0.23 to 0.28 V, so each sink copies the half circuit (an input device on VCMX over two tail units). An NMOS output stage could not pull VBPA below the amplifier's tail node (about 0.5 V), so VBPA railed and the gain fell to 0.41; the output stage is a PMOS with a one-unit sink. With five Rk units the gain reached 4.05 at fast, -40 C. The first loop-gain bench opened the loop at the output stage's gate and reported 323 degrees, because the Miller capacitor bridged the break; opened at the replicas' gates it gave -44 to -75 degrees (crossover 60 to 130 MHz, second pole at VBPA near 20 MHz). A 40 um Miller capacitor, a quarter-unit amplifier tail and a 20 um nulling resistor give 80 to 89 degrees; an output sink of 1.5 or 2 units lost its range at slow (the loop settled dead, with a 33 mV drop). The preamp bench gives gains of 3.01 to 3.15 at slow, 3.29 to 3.52 at tt and 3.53 to 3.89 at fast (-40 and 105 C).
 
@@ -137,7 +140,13 @@ Floating converter header
    With the header off, the header node and one internal node are pumped to about 1.3 V by the rising latch outputs through the input devices' gate capacitance, which forward-biases the well junction. It is likely part of the 12 uA drawn during tracking at slow.
 
 Regeneration regressed at slow, 105 C
-   The clean-clone CI run gave 47.0 ps at slow, 105 C and 44.97 ps at fast, 105 C, against 39.6 and 38.4 ps in the regen runs made before the sense-amplifier converter, the larger subtractor gates, the gain loop's start-up and the stronger phase drivers went in. Probes of the regen deck found three causes stacked. At slow, 105 C the gain loop had landed in its second stable state (see the gain loop notes), so the preamplifier outputs sat at 0.09 V, the tracking pair carried nothing and the regeneration started from 0.26 mV, which put the fit window 261 to 347 ps after the clock, just when the converter fires. The converter's firing slows the latch while the difference is still small: its tail falls about 0.6 V, the latch outputs' common mode dips 20 to 30 mV, and the local time constant rises from about 40 to 55 ps (slow, 105 C) and from 38 to 52 ps (fast, 105 C); with its clock held low the bench gave 40.6 ps. And the benches that hold one slice clocked it through vq_clkgen's small passgate and 200 fF, 88 ps to 50 % at slow, while the macro drives the regeneration spine from the CLK pin (22 ps), so the tracking pair kept current through the hand-over. Those benches now drive CLKT from the CLK pin with 360 fF for the other slices and the column wire. With the gain loop recovered and the pin clock, the regen bench gives 37.97 ps at slow, -40 C and 48.70 ps at slow, 105 C.
+   The clean-clone CI run gave 47.0 ps at slow, 105 C and 44.97 ps at fast, 105 C, against 39.6 and 38.4 ps in the regen runs made before the sense-amplifier converter, the larger subtractor gates, the gain loop's start-up and the stronger phase drivers went in. Probes of the regen deck found three causes stacked. At slow, 105 C the gain loop had landed in its second stable state (see the gain loop notes), so the preamplifier outputs sat at 0.09 V, the tracking pair carried nothing and the regeneration started from 0.26 mV, which put the fit window 261 to 347 ps after the clock, just when the converter fires. The converter's firing slows the latch while the difference is still small: its tail falls about 0.6 V, the latch outputs' common mode dips 20 to 30 mV, and the local time constant rises from about 40 to 55 ps (slow, 105 C) and from 38 to 52 ps (fast, 105 C); with its clock held low the bench gave 40.6 ps. And the benches that hold one slice clocked it through vq_clkgen's small passgate and 200 fF, 88 ps to 50 % at slow, while the macro drives the regeneration spine from the CLK pin (22 ps), so the tracking pair kept current through the hand-over. Those benches now drive CLKT from the CLK pin with 360 fF for the other slices and the column wire. With the gain loop recovered and the pin clock, the regen bench gives 37.97 ps at slow, -40 C and 48.70 ps at slow, 105 C. At tt and fast the same bench then gives 47.25 and 45.83 ps at 105 C (40.64 and 39.77 ps at -40 C), over the 45 ps row, because the faster edge brings the fit window onto the converter's firing: the local time constant is about 44 ps before CKD rises and 52 to 55 ps while the converter fires. Three rounds of attempts followed, each on copies of the regen deck and then the regen bench, all schematic:
+
+   * A faster LCKB pull-down (3u to 6u) and a 4u tracking switch gained 4.7 ps at slow, 105 C with the preamplifier working, but moved the window onto the converter's firing at the other corners. A 2u tracking pair and smaller converter inputs (0.7u) saved 0.15 to 0.4 fF a node; the 0.7u inputs took the converter from 186 to 216 to 257 ps at slow, which the delay row cannot give.
+   * A 4u cross pair with the 4u tracking switch gave 45.47 / 47.81 / 47.12 ps (slow / tt / fast, 105 C); with a 0.4u pull-down that fires the converter later, 46.11 / 40.9 / 43.8 ps, but the converter's delay follows its clock one for one (186 to 243 ps at slow), about 50 ps more on the delay row. The latch core alone, with the converter's clock held low, has a floor of about 42 to 43 ps at slow, 105 C: the cross pair is most of the node (about 3.7 fF per um a side), so width barely helps (3u 43.4 ps, 4u 42.4 ps, 6u 44.3 ps).
+   * At balance the latch's tail sits at about 0.10 V at slow, 105 C, in triode, so the loads carry about 179 uA against the 207 uA that the swing loop sets: its replica copies the decided state, one output at full current, where the tail is in saturation. A replica of the balanced state (a diode-connected 1.5u cross device under a half load, compared with the midpoint of the swing reference) gave 43.85 ps at slow, 105 C, but the loop then set 28 % more tail current at tt (10.7 against 8.4 uA a unit in the bias bench), about 1.1 mW more at tt, and had no loop gain at slow. Not kept.
+
+   The row stays open. The latch needs more headroom under its tail at balance (a lower-saturation tail or a higher common mode at the same current) and a converter that does not disturb the latch outputs while it fires.
 
 Refresh phase lines too slow for the larger switches
    With the subtractor's gates at 12u the pin's 3u/6u passgate and a 4u/8u inverter drove about 1.2 pF a line, and at slow the far slice saw PH2 fall from 1.0 V to 0.2 V in about 1 ns and PH1 rise over 1.3 ns, so the refresh edges ran into the tracking phase. Two inverter stages a line, the last 24u/48u in fingers, give about 100 ps at the far slice at slow, with the non-overlap kept. The phase power is then 1.65 mW at tt, set by the switch gates' C V^2 f rather than by the buffers, and the input and tap gates went back to 8u (1.37 mW, memory 0.16 of a step at slow instead of 0.09).
@@ -163,7 +172,7 @@ Coupling capacitor remembers large input excursions
    The first trim bench found each threshold by bisection over +-48 mV. Its held threshold of slice 7 at tt disagreed with the search by 0.7 mV: the search read 1 at +4.0 mV with code 8, the bisection put the threshold at +4.7 mV. A scratch run that stepped the input through the bisection's levels (0, 24, 12, 6 and 4.5 mV, 2 ns each) read 0 at 4.5 mV for eight cycles and 1 after that, while a run that rested at 4.3 mV read 1 throughout. A step of the input changes the charge on the coupling capacitor by (1 - alpha) of the step, and each refresh removes only a fifth of that error (ratio 0.8 a period, about 18 ns). The bench now starts at the expected level and widens in doubling steps from 1 mV until both answers are seen, then halves the bracket, so the input stays within a few mV of the threshold. The switch bench shows the same memory with a moving input: for a full-scale 20 MHz sine the differential X error at the input's crossing is 25.8 mV at tt, 25.2 mV at slow and 29.6 mV at fast, almost independent of the switch resistance (1.2 to 3.8 kohm). That is a threshold shift of a third of an LSB that follows the input's slope, far above the 2 mV that the threshold budget gives to the switches and charge injection. This is open. A larger share of Cb in the refresh, or a faster refresh, would shorten the memory.
 
 Comparator hysteresis at slow, -40 C
-   At slow (ss, 1.08 V, -40 C) the trim bench gave a step of 12 mV for slice 0 against 7.75 mV at the other corners, with a bracket of 1 mV. Scratch runs of slice 0 at code 6 held the input at -532.9 mV for 11 ns (three refreshes) after a step: coming from -515 mV every read was 1, coming from -540 mV every read was 0, and from a preset at that level the reads were 0. Coming from above, the threshold lies between -536.9 and -532.9 mV, and coming from below between -532.9 and -528.9 mV. The comparator therefore holds on to its last decisions by up to a few mV at that corner. The cause (the latch reset, the converter's keeper, or the X memory above) was not found, and the trim bench's figures at slow carry this uncertainty.
+   At slow (ss, 1.08 V, -40 C) the trim bench gave a step of 12 mV for slice 0 against 7.75 mV at the other corners, with a bracket of 1 mV. Scratch runs of slice 0 at code 6 held the input at -532.9 mV for 11 ns (three refreshes) after a step: coming from -515 mV every read was 1, coming from -540 mV every read was 0, and from a preset at that level the reads were 0. Coming from above, the threshold lies between -536.9 and -532.9 mV, and coming from below between -532.9 and -528.9 mV. The comparator therefore holds on to its last decisions by up to a few mV at that corner. The cause (the latch reset, the converter's keeper, or the X memory above) was not found, and the trim bench's figures at slow carry this uncertainty. With the gain loop recovered, the hysteresis bench at slow gives thresholds of +3.125 mV rising and +1.125 mV falling on a 0.25 mV/ns triangle, a band of 2.0 mV against the 1 mV aimed for. The refresh lag alone accounts for about 0.1 mV at that slope. The cause is not traced.
 
 Alpha bench without an operating point at slow
    At slow the alpha bench stopped with "timestep too small" at the operating point, because the bucket and X nodes float while both refresh phases are low, and gmin stepping failed at -40 C. A 1 Tohm shunt on every node (``.option rshunt=1e12``) gives the operating point, and alpha is 0.9732 (P) and 0.9779 (M) at slow.
