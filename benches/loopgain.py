@@ -44,18 +44,20 @@ LOOPS = {
         "drain": ("DA", "DB"),
         "check": ("replica_drop", "v(vdd) - v(xdut.xgain.da)", 0.15, 0.45),
     },
+    # opened at the feedback input's gate, which sits on the mirror diode's side
     "vcmx": {
         "cell": "vq_vcmx",
         "output": "VCMX",
         "gate": "VCMX",
-        "drain": "VCMX",
-        "check": ("vcmx_error", "v(vcmx) - v(xdut.cmref)", -0.03, 0.02),
+        "drain": "XA",
+        "check": ("vcmx_error", "v(vcmx) - v(xdut.cmref)", -0.01, 0.01),
     },
 }
 
 # column of fifteen slices on the bias lines
 LATCH_TAIL_UNITS = 15 * 28
 TRIM_UNITS = 15 * 15
+BUCKETS = 30
 WIRE = "1p"
 
 
@@ -156,7 +158,7 @@ def broken_parent(text, loop, leaf_name, leaf_extra):
     return name, new_ports, "\n".join([f".subckt {name} {' '.join(new_ports)}", *lines, f".ends {name}", ""])
 
 
-def loads():
+def loads(key):
     lines = ["* latch tails on VBL, trim units on VBT, drains held at their usual level",
              "vtail tail 0 0.3", "vunit unit 0 0.5"]
     lines += [f"xtail{index} tail vbl vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"
@@ -165,6 +167,12 @@ def loads():
               for index in range(TRIM_UNITS)]
     lines += ["* wire on each line; VBN carries about 600 tail gates (4.5 pF), VBPA the preamplifier loads",
               f"cwbl vbl 0 {WIRE}", f"cwbt vbt 0 {WIRE}", "cvbn vbn 0 5.5p", "cvbpa vbpa 0 0.5p", "cvcmx vcmx 0 1p"]
+    if key != "vcmx":
+        return lines
+    lines += ["* PH1 high, the heavier case: thirty buckets on VCMX through their switches"]
+    for index in range(BUCKETS):
+        lines += [f"xbsw{index} vcmx 0 bucket{index} vdd sg13_lv_pmos w=4u l=0.3u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+                  f"xbcap{index} bucket{index} 0 cap_cmim w=13.5u l=13.5u m=1"]
     return lines
 
 
@@ -180,7 +188,7 @@ def deck(loop, cell_name, ports, cells_file, header_file, sweep_file):
         f"xdut {' '.join(port.lower() for port in ports)} {cell_name}",
         f"vinj {b} {a} dc 0 ac 1",
         f"iinj 0 {b} dc 0 ac 0",
-        *loads(),
+        *loads(loop["key"]),
         ".control",
         "op",
         f"let check = {check_expression}",

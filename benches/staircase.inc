@@ -76,6 +76,7 @@ cd14 d14 0 20f
 .save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
 .save i(vvdd) i(vrefp) i(vrefn) v(vdd) v(xflash.vbl) v(xflash.vbt) v(xflash.vcmx) v(xflash.vbn)
 .save i(vclk) i(vph1) i(vph2) v(clk) v(ph1) v(ph2)
+.save v(xflash.xbias.cmref)
 
 .control
 let tsteps = 280n
@@ -100,6 +101,12 @@ meas tran vcmx_min_v min v(xflash.vcmx) from=$&tsteps to=$&ttoggle
 meas tran vcmx_max_v max v(xflash.vcmx) from=$&tsteps to=$&ttoggle
 let vcmx_ripple_mv = (vcmx_max_v - vcmx_min_v)*1e3
 echo "vcmx_ripple_mv = $&vcmx_ripple_mv"
+meas tran cmref_v avg v(xflash.xbias.cmref) from=$&tsteps to=$&ttoggle
+meas tran vcmx_avg_v avg v(xflash.vcmx) from=$&tsteps to=$&ttoggle
+let vcmx_low_mv = (vcmx_min_v - cmref_v)*1e3
+let vcmx_high_mv = (vcmx_max_v - cmref_v)*1e3
+echo "vcmx_low_mv = $&vcmx_low_mv"
+echo "vcmx_high_mv = $&vcmx_high_mv"
 
 * every line 100 ps before the last rising edge of each step
 * A failed meas keeps its old value, so each sample is cleared first and a

@@ -80,7 +80,7 @@ VCMX buffer
    The first cut's VCMX ripple was the thirty VCMX switches' channel charge on 0.94 pF, a square wave at PH1's edges rather than a sag. The buffer's 4u/2u mirror left its input pair in triode (88 mV of offset at fast), and a two-stage symmetric version had -30 mV of offset from unequal drain voltages. The buffer is a five-transistor amplifier with an 8u/1u pair, a 16u/1u mirror and 5 pF of decoupling, and thirty subtractors then leave 4 to 9 mV of ripple. With three tail units the 5 pF took 232 ns to settle at slow, and the staircase at slow started its refresh with VCMX at 0.48 V; eight units settle it in 118 ns. Its level stays 5 to 15 mV below CMREF, because the pair's drains sit up to 0.27 V apart at slow, where the pair is in weak inversion; longer devices made it worse (-19.7 mV with L 2u), a 16u/4u pair gave -7.8 mV.
 
 VCMX sags under the refresh
-   In the staircase VCMX runs 0.70 to 0.75 V during the steps at slow, 0.72 to 0.77 V at tt and 0.74 to 0.79 V at fast, against about 0.80 V. A DC load sweep of vq_bias at slow found why: the five-transistor buffer has about 3.4 kohm of output resistance (its pair gives only about 0.29 mS), 13.8 mV of offset with no load, and it collapses at 35 uA. The thirty X nodes wake at the input's common mode (0.596 V) and the refresh lifts them about 0.18 V, which still draws 12 to 25 uA at 280 ns, so VCMX sits 85 to 94 mV low through the steps. Fourteen tail units in place of six gained only 20 mV, and a 4:1 partial-diode mirror halved the resistance (-66.7 mV at worst, 17 % more bias current). The ripple a refresh, 20 to 23 mV, is mostly the VCMX switches' channel charge, about 2.8 fC a switch at each PH1 edge; a 2u/0.3u PMOS dummy on the opposite phase with both ends on VCMX took it to 16 to 18 mV, and a 4u dummy over-cancelled it (25 mV, inverted). These figures are from scratch decks of the flash with the latches cut out, which reproduce the staircase bench's VCMX at slow. A buffer with a low-impedance output stage is the fix; the staircase itself resolves every step at every corner.
+   In the staircase VCMX runs 0.70 to 0.75 V during the steps at slow, 0.72 to 0.77 V at tt and 0.74 to 0.79 V at fast, against about 0.80 V. A DC load sweep of vq_bias at slow found why: the five-transistor buffer has about 3.4 kohm of output resistance (its pair gives only about 0.29 mS), 13.8 mV of offset with no load, and it collapses at 35 uA. The thirty X nodes wake at the input's common mode (0.596 V) and the refresh lifts them about 0.18 V, which still draws 12 to 25 uA at 280 ns, so VCMX sits 85 to 94 mV low through the steps. Fourteen tail units in place of six gained only 20 mV, and a 4:1 partial-diode mirror halved the resistance (-66.7 mV at worst, 17 % more bias current). The ripple a refresh, 20 to 23 mV, is mostly the VCMX switches' channel charge, about 2.8 fC a switch at each PH1 edge; a 2u/0.3u PMOS dummy on the opposite phase with both ends on VCMX took it to 16 to 18 mV, and a 4u dummy over-cancelled it (25 mV, inverted). These figures are from scratch decks of the flash with the latches cut out, which reproduce the staircase bench's VCMX at slow. The buffer is now a two-stage Miller amplifier: an NMOS pair on two tail units with a 16u/0.5u mirror, a gain node driving three 16u/0.5u PMOS output devices at the mirror's current density (so the gain node rests at the mirror's level, 0.4 to 0.7 mV of offset), a three-unit sink, about 2 pF of Miller capacitance with an 8 kohm nulling resistor, and 10 pF of decoupling. Its output holds within 10 mV up to about 130 uA at slow, and the bias supply current is unchanged (465.2 against 467.1 uA at tt, bias bench). Three traps were met. The thirty buckets hang on VCMX during PH1 (about 8 pF through their switches), and with a 2.6 kohm nulling resistor the margin fell to 39 degrees under that load, so the vcmx bench now carries them. Four sink units drew 10 uA more at tt, because at 0.8 V of drain voltage each sank about 20 % over a tail unit. At 1.08 V the output devices have only about 0.28 V across them, and 8u units left saturation above 50 uA. In the staircase VCMX now stays between 0.800 and 0.817 V during the steps at slow and 0.792 to 0.815 V at tt, with 16.9 and 22.8 mV of ripple against 10 mV: about 10.7 mV a refresh on 10 pF and the rest an overshoot of up to 19 mV after the wake-up, while the first stage recharges the Miller capacitor. A half-size dummy on the VCMX switches (2u/0.3u) is the next step for the ripple.
 
 Gain loop on VBPA
    A replica load held at the load's current and at a drop of k x Rc kept the gain only between 2.84 and 5.24, because the gain follows the triode load's small-signal resistance while the loop held its large-signal one, and their ratio (Vov - V/2)/(Vov - V) moves with the drop. The loop now holds the small-signal resistance: two replica loads at 0.75 I and 1.25 I, and 4.83 constant-gm resistor units between them carrying the difference. Three traps were met on the way. Replica sinks made of bare tail units carried 15.7 uA against the load's 10.3 uA, because the preamplifier's tail units sit at 0.23 to 0.28 V, so each sink copies the half circuit (an input device on VCMX over two tail units). An NMOS output stage could not pull VBPA below the amplifier's tail node (about 0.5 V), so VBPA railed and the gain fell to 0.41; the output stage is a PMOS with a one-unit sink. With five Rk units the gain reached 4.05 at fast, -40 C. The first loop-gain bench opened the loop at the output stage's gate and reported 323 degrees, because the Miller capacitor bridged the break; opened at the replicas' gates it gave -44 to -75 degrees (crossover 60 to 130 MHz, second pole at VBPA near 20 MHz). A 40 um Miller capacitor, a quarter-unit amplifier tail and a 20 um nulling resistor give 80 to 89 degrees; an output sink of 1.5 or 2 units lost its range at slow (the loop settled dead, with a 33 mV drop). The preamp bench gives gains of 3.01 to 3.15 at slow, 3.29 to 3.52 at tt and 3.53 to 3.89 at fast (-40 and 105 C).
