@@ -155,7 +155,7 @@ Staircase at slow
    With the matched fixed point, the faster phase lines and VCMX settled before the refresh starts, the staircase at slow still resolves 1 of 16 steps: slices 0 to 2 read 1 through the first eight steps and the others fire about five steps late. VCMX sags from 0.78 V to 0.72 V with 41 mV of ripple once the refresh runs (50 mV and 40 mV at tt, where all 16 steps resolve). The trim bench, which holds one slice, finds every threshold within 9 mV after trim at slow, so the fault needs the whole column. It was not traced further; a stiffer VCMX under the refresh is the next thing to try. The trimrange probe at slow later pointed to the gain loop's second stable state (see the gain loop notes).
 
 Preamplifier overload at slow, -40 C
-   In the delay bench at slow, -40 C slice 14 never switched in the rising case: after the -0.6 V hold its X was +35.6 mV at the sampling edge, as it should be, but the preamplifier's output was still -126 mV. The triode loads sit close to saturation at slow, -40 C (0.21 V of gate overdrive against 0.14 V across the load), so a load gives only about 10 % above its working current. During the hold the whole tail current runs through one side, that load saturates, and its output falls to the tail node (0.16 to 0.33 V against about 0.94 V at balance). After the step the output climbs only at the load's spare current into about 16 fF, about 0.8 V/ns. The RSTB equaliser barely conducts at slow, because the reset pulse reaches only about 0.28 V for about 80 ps there, which is why a 2u equaliser changed nothing. Two PMOS diodes across the outputs, off at balance, now limit the hold's output swing from about 1.0 V to 0.66 V: tt, -40 C then gives 275.1 ps, and slice 14 at slow, -40 C reaches -47.7 mV at the latch input, still the wrong sign. Narrower loads (0.3u) recovered faster but railed the gain loop at slow, 105 C; 0.6u loads pushed the replica drop at fast out of its window; PMOS diodes from each output to VDD conducted at fast, 105 C. A deeper reset pulse, or an equaliser on a true-polarity reset, is the next thing to try.
+   In the delay bench at slow, -40 C slice 14 never switched in the rising case: after the -0.6 V hold its X was +35.6 mV at the sampling edge, as it should be, but the preamplifier's output was still -126 mV. The triode loads sit close to saturation at slow, -40 C (0.21 V of gate overdrive against 0.14 V across the load), so a load gives only about 10 % above its working current. During the hold the whole tail current runs through one side, that load saturates, and its output falls to the tail node (0.16 to 0.33 V against about 0.94 V at balance). After the step the output climbs only at the load's spare current into about 16 fF, about 0.8 V/ns. The RSTB equaliser barely conducts at slow, because the reset pulse reaches only about 0.28 V for about 80 ps there, which is why a 2u equaliser changed nothing. Two PMOS diodes across the outputs, off at balance, now limit the hold's output swing from about 1.0 V to 0.66 V: tt, -40 C then gives 275.1 ps, and slice 14 at slow, -40 C reaches -47.7 mV at the latch input, still the wrong sign. Narrower loads (0.3u) recovered faster but railed the gain loop at slow, 105 C; 0.6u loads pushed the replica drop at fast out of its window; PMOS diodes from each output to VDD conducted at fast, 105 C. The PMOS equaliser then gave way to two 0.5u/0.13u reset pull-ups, one from VDD to each output with its gate on RSTB. Their source sits at VDD, so even the shallow pulse at slow gives them about 0.8 V of gate drive, and they lift the collapsed output from 0.66 V to about 0.87 V; after the pulse the pair's own current pulls both outputs to balance, which is fast. Slice 14 rising at slow, -40 C then switches, with +4.1 mV at the latch input and 440.7 ps (delay bench). The margin is small, because the pull-ups let go about 170 ps before the latch closes while the outputs settle with 250 to 300 ps. Wider pull-ups (two 1u, two 0.75u, or 0.5u beside a 1u equaliser) made the whole macro's operating point at slow, -40 C fall back to ngspice's transient operating point, which voids the run; the operating point with the slices in overload at that corner is marginal, so every change to a slice cell is checked for it there. A slice bench reads the preamplifier from build/vq_slice.spice, which carries its own copy, so a cell's netlist alone is not enough: `make netlists` rebuilds both.
 
 Ladder and refresh
 ------------------

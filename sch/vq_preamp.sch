@@ -69,13 +69,6 @@ C {devices/lab_pin.sym} 2120 -570 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 -600 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2120 -600 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {tail unit, 10 uA at VBN} 2060 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MEQ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 sig_type=std_logic lab=OUTM}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l34 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l35 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {equaliser, clears the outputs during reset: 2u so that an overload at slow is gone by the next edge} -40 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MCLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l37 sig_type=std_logic lab=OUTP}
@@ -90,3 +83,17 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l42 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l43 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {swing clamp, the other direction} 560 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l34 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l35 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {reset pull-up: lifts an overloaded output to VDD, so the pair, not the load, sets the recovery} -40 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {devices/lab_pin.sym} 920 -330 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -270 0 0 {name=l46 sig_type=std_logic lab=OUTM}
+C {devices/lab_pin.sym} 880 -300 0 0 {name=l47 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {reset pull-up, the other side: 0.5u keeps the RSTB pulse deep at slow} 860 -255 0 0 0.2 0.2 {}
