@@ -170,13 +170,13 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
    * - W2
      - VCMX cannot deliver the refresh charge
      - serious
-     - Buffer with an 8u/1u pair, 16u/1u mirror, eight tail units and 5 pF decoupling
-     - vcmx bench: 91 deg at every corner; bias bench: settles in 118 ns at slow; staircase bench: VCMX sags to 0.72 V at tt and at slow during the steps, with 41 to 49 mV of ripple, against 10 mV (open, pending)
+     - Two-stage buffer with a PMOS output that sources on demand, Miller compensation and 10 pF decoupling
+     - vcmx bench with the thirty buckets on VCMX: 57.3 / 56.1 / 57.9 deg (tt / slow / fast) with the two-stage buffer; staircase bench: VCMX 0.800 to 0.817 V in the steps at slow and 0.792 to 0.815 V at tt, ripple 16.9 and 22.8 mV against 10 mV (open, pending)
    * - W3
      - Preamplifier gain not held, output slow at slow
      - serious
      - Incremental-replica loop on VBPA, trim DAC common mode returned by a PMOS pair, outputs equalised by RSTB
-     - preamp bench: gain 3.12 to 3.28 at slow, 3.29 to 3.52 at tt, 3.59 to 3.95 at fast (-40 and 105 C); output time constant 232 to 274 ps at slow, over 150 ps, so the outputs are equalised during reset; gainloop bench 68 to 89 deg; noise bench 0.76 mV at fast (1.74 mV in the first cut). The hysteresis bench exists but has not given a band yet (pending)
+     - preamp bench: gain 3.12 to 3.28 at slow, 3.35 to 3.59 at tt, 3.58 to 3.95 at fast (-40 and 105 C); output time constant 253 to 300 ps at slow, so the outputs are reset by RSTB pull-ups; gainloop bench 84 to 88 deg at slow and tt, 64.8 at fast, with a detector that recovers the loop from its second stable state (trimrange and regen decks at slow); delay bench: slice 14 rising at slow, -40 C switches (440.7 ps); hysteresis bench at slow: 2.0 mV band (open, pending)
    * - W4
      - Converter slow, lopsided, loses its state
      - serious
@@ -201,7 +201,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - Latch has no margin for the drawn slice
      - serious
      - 0.8 V swing, 28 tail units, 8u clock switches, half-width reset, converter input 1.0u
-     - regen bench with the wire estimates: 29.5 / 39.6 ps at slow, 35.8 / 31.1 ps at tt, 32.0 / 38.4 ps at fast (-40 / 105 C) before the converter and phase-driver changes; the clean-clone CI run then gave 47.0 ps at slow, 105 C (open, design notes)
+     - regen bench with the wire estimates and the CLK pin driving the slice: 38.0 / 48.7 ps at slow, 40.6 / 47.2 ps at tt, 39.8 / 45.8 ps at fast (-40 / 105 C); three rounds of attempts in the design notes (open, pending)
    * - P1
      - A floor on k alone cannot be met with real switches at slow
      - serious
