@@ -35,7 +35,7 @@ Every figure is from the schematic with estimated wire loads (no layout exists y
 | Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 4.5 mV (own run, before the phase-driver change) | 13 mV in the clean-clone CI run (9 mV before the last subtractor resize) | 5.5 mV | 15 mV | trim |
 | Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 9.9 / 9.3 / 9.6 mV | 14.8 to 17.7 mV in the clean-clone CI run (8.3 to 9.5 mV before the last subtractor resize) | 10.8 / 9.7 / 11.3 mV | 8 mV, stretch | trim |
 | Delay, CLK to D at 0.5 LSB after an opposite full-scale hold, worst of slices 7 and 14 both ways | 274.0 / 269.0 ps | 440.7 / 400.4 ps | 190.8 / 194.7 ps (before the preamplifier changes) | 400 ps (extracted) | delay |
-| Latch regeneration time constant | 40.6 / 47.2 ps | 38.0 / 48.7 ps | 39.8 / 45.8 ps | 45 ps (extracted), 40 ps aimed for | regen, with the CLK pin driving the slice as in the macro, before the last preamplifier and VCMX changes (missed at 105 C, pending) |
+| Latch regeneration time constant | 42.9 / 49.3 ps | 37.7 / 48.5 ps | 38.6 / 45.6 ps | 45 ps (extracted), 40 ps aimed for | regen in the clean-clone CI run, with the CLK pin driving the slice as in the macro (missed at 105 C, pending) |
 | Input-referred noise of preamplifier and tracking latch, .noise estimate | 0.67 mV | 0.62 mV | 0.74 mV | 1.5 mV | noise |
 | Swing loop phase margin | 70.6 deg | 70.9 deg | 70.7 deg | 50 deg | swingloop |
 | Trim reference phase margin | 70.3 deg | 71.6 deg | 70.2 deg | 50 deg | trimref |
