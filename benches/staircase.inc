@@ -102,7 +102,6 @@ meas tran vcmx_max_v max v(xflash.vcmx) from=$&tsteps to=$&ttoggle
 let vcmx_ripple_mv = (vcmx_max_v - vcmx_min_v)*1e3
 echo "vcmx_ripple_mv = $&vcmx_ripple_mv"
 meas tran cmref_v avg v(xflash.xbias.cmref) from=$&tsteps to=$&ttoggle
-meas tran vcmx_avg_v avg v(xflash.vcmx) from=$&tsteps to=$&ttoggle
 let vcmx_low_mv = (vcmx_min_v - cmref_v)*1e3
 let vcmx_high_mv = (vcmx_max_v - cmref_v)*1e3
 echo "vcmx_low_mv = $&vcmx_low_mv"
