@@ -26,11 +26,11 @@ Device                          Size                               Reason
 =============================== ================================== ==============================================
 Cc (cap_cmim)                   18.2 um square, about 500 fF       alpha near 0.98, X on the top plate
 Cb (cap_cmim)                   13.5 um square, about 275 fF       faster refresh, B on the top plate
-Tap and input switches          TG, n 12u / p 12u, L 0.3u          pass 0.25 to 0.95 V; plate A settling sets k at slow
-VCMX switch                     PMOS 4u / 0.13u                    VCMX sits near 0.8 V; sets the refresh rate at slow
+Tap and input switches          TG, n 8u / 0.3u, p 4u / 0.2u       pass 0.25 to 0.95 V; the NMOS sets k at slow
+VCMX switch                     PMOS 3u / 0.13u                    VCMX sits near 0.8 V; sets the refresh rate at slow
 X switch                        TG, n 1u / 0.3u, p 2u / 0.13u      small Cpb and Cx, low channel charge
-Wire estimate on A              4 fF                               bottom plate of Cb and a short wire
-Wire estimate on B              0.5 fF                             top-plate strap
+Wire estimate on A              4 fF                               drawn: about 15 fF (vq_subtractor extraction)
+Wire estimate on B              0.5 fF                             drawn: about 7.7 fF (vq_subtractor extraction)
 =============================== ================================== ==============================================
 
 The kit's MIM gives 1.5 fF/um2 plus 40 aF/um of fringe, 10 % less at the fast capacitor corner. Its model has no plate parasitics, so the bottom-plate estimate on A is carried as a wire estimate in the schematic until the slice is extracted. The tap and input switches share plate A's diffusion, and the VCMX and X switches share plate B's.
@@ -38,24 +38,24 @@ The kit's MIM gives 1.5 fF/um2 plus 40 aF/um of fringe, 10 % less at the fast ca
 Figures
 -------
 
-Schematic figures from the switch bench (``benches/switch.sp``), run with ``signoff sim`` one corner at a time. Each pair sits on the real preamplifier with 2 fF of X wire. k is read from a pair held at full scale (0.3 V a side) and k near from a pair held 50 mV from the threshold, both after 49 refreshes. The convergence is the share of a 20 mV error on X removed a refresh near the threshold. Memory steps is (alpha - k near) / convergence. The residual is the estimate R x Cpb x dVIN/dt for one side at the steepest point of a full-scale 20 MHz tone, with Cpb taken from k.
+Schematic figures from the switch bench (``benches/switch.sp``), run with ``signoff sim`` one corner at a time on the landed sizes (8u/0.3u NMOS and 4u/0.2u PMOS tap and input gates, 3u/0.13u VCMX switch). Each pair sits on the real preamplifier with 2 fF of X wire. k is read from a pair held at full scale (0.3 V a side) and k near from a pair held 50 mV from the threshold, both after 49 refreshes. The convergence is the share of a 20 mV error on X removed a refresh near the threshold. Memory steps is (alpha - k near) / convergence. The residual is the estimate R x Cpb x dVIN/dt for one side at the steepest point of a full-scale 20 MHz tone, with Cpb taken from k.
 
 ======================================= ======= ========================== =========================
 Figure                                  tt      slow (ss, -40 C, 1.08 V)   fast (ff, 105 C, 1.32 V)
 ======================================= ======= ========================== =========================
 alpha                                   0.981   0.982                      0.980
-k at full scale                         0.985   0.973                      0.984
-k near the threshold                    0.980   0.957                      0.978
-alpha - k (full scale)                  -0.003  0.009                      -0.004
-alpha - k (near the threshold)          0.001   0.025                      0.002
-Convergence a refresh                   0.34    0.28                       0.35
-Memory steps                            0.004   0.091                      0.005
-X error at the 20 MHz crossing          -0.6 mV 2.8 mV                     -0.6 mV
+k at full scale                         0.982   0.963                      0.982
+k near the threshold                    0.980   0.947                      0.979
+alpha - k (full scale)                  -0.000  0.019                      -0.002
+alpha - k (near the threshold)          0.001   0.035                      0.000
+Convergence a refresh                   0.33    0.22                       0.35
+Memory steps                            0.004   0.160                      0.001
+X error at the 20 MHz crossing          0.1 mV  4.8 mV                     -0.2 mV
 Cb                                      276 fF  303 fF                     248 fF
-Input gate, worst resistance            0.70    1.70 kohm                  0.43 kohm
-VCMX gate, worst resistance             2.0     3.3 kohm                   1.4 kohm
-X gate, worst resistance                3.5     26.3 kohm                  2.0 kohm
-Residual estimate                       0.7 mV  9.0 mV                     0.4 mV
+Input gate, worst resistance            1.44    4.20 kohm                  0.80 kohm
+VCMX gate, worst resistance             2.7     4.4 kohm                   1.8 kohm
+X gate, worst resistance                3.5     26.2 kohm                  2.0 kohm
+Residual estimate                       1.0 mV  13.4 mV                    0.5 mV
 ======================================= ======= ========================== =========================
 
 The bench also prints the gate area each phase line drives in one subtractor:
@@ -63,14 +63,14 @@ The bench also prints the gate area each phase line drives in one subtractor:
 ========= =============== ==================================
 Line      Gate area       Devices
 ========= =============== ==================================
-PH1       3.6 um2         tap NMOS
-PH1B      4.12 um2        tap PMOS, VCMX PMOS
-PH2       3.9 um2         input NMOS, X switch NMOS
-PH2B      3.86 um2        input PMOS, X switch PMOS
+PH1       2.4 um2         tap NMOS
+PH1B      1.19 um2        tap PMOS, VCMX PMOS
+PH2       2.7 um2         input NMOS, X switch NMOS
+PH2B      1.06 um2        input PMOS, X switch PMOS
 ========= =============== ==================================
 
-That is 15.5 um2 a subtractor against 5.7 um2 with the 4u tap and input gates and the 1u VCMX switch, so the refresh phases' drivers and power must be sized for it.
+That is 7.35 um2 a subtractor (switch bench), against 11.4 um2 with the earlier 8u/0.3u PMOS and 4u/0.3u VCMX switch. The PMOS shrank because at L 0.2u it carries at 0.65 V what the 8u/0.3u did, while the NMOS width sets the memory at slow (design notes, Power).
 
-At slow near mid-rail every gate of the bucket is close to its threshold. k near the threshold stays 0.025 below alpha, and the X switch (26 kohm) is now the slowest of the four. We keep it small because widening it raised Cpb more than it sped the refresh (PMOS 4u / 0.3u gave k near 0.926 and memory steps 0.22 with 8u tap and input gates). The slow residual estimate is large because its Cpb comes from k, while the measured X error at the crossing is 2.8 mV.
+At slow near mid-rail every gate of the bucket is close to its threshold. k near the threshold stays 0.035 below alpha, and the X switch (26 kohm) is the slowest of the four. We keep it small because widening it raised Cpb more than it sped the refresh (PMOS 4u / 0.3u gave k near 0.926 and memory steps 0.22 with 8u tap and input gates). The slow residual estimate is large because its Cpb comes from k, while the measured X error at the crossing is 4.8 mV.
 
-A refresh at slow near mid-rail is still slow. X loses 28 % of an error a refresh, so an error of 10 mV takes about 30 refreshes to fall below 0.1 mV, and every transient bench presets X and both bucket plates (A at the tap, B at VCMX). Without the bucket presets the first PH2 dumps the floating plates' operating point onto X.
+A refresh at slow near mid-rail is still slow. X loses 22 % of an error a refresh, so an error of 10 mV takes about 30 refreshes to fall below 0.1 mV, and every transient bench presets X and both bucket plates (A at the tap, B at VCMX). Without the bucket presets the first PH2 dumps the floating plates' operating point onto X.

@@ -135,8 +135,8 @@ C {devices/capa.sym} 1000 1100 0 0 {name=CWLM m=1 value=2f footprint=1206 device
 C {devices/lab_pin.sym} 1000 1070 0 0 {name=l510 sig_type=std_logic lab=LM}
 C {devices/lab_pin.sym} 1000 1130 0 0 {name=l511 sig_type=std_logic lab=VSS}
 T {latch output to converter} 960 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=CWLCK m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l512 sig_type=std_logic lab=LCK}
+C {devices/capa.sym} 1200 1100 0 0 {name=CWCLKT m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1200 1070 0 0 {name=l512 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 1200 1130 0 0 {name=l513 sig_type=std_logic lab=VSS}
 T {regeneration clock, across the latch} 1160 1145 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 1100 0 0 {name=CWLCKB m=1 value=3f footprint=1206 device="wire estimate"}

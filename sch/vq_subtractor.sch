@@ -20,34 +20,34 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PH1}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=2.72p ps=8.34u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=1.36p ps=4.34u pd=8.68u}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {tap gate: n and p equal so that their kicks cancel, L 0.3u for the threshold at slow;
-8u for the phase lines' power (12u gives 0.09 of a step of memory at slow, 8u 0.16)} 300 -60 0 0 0.2 0.2 {}
+T {tap gate: NMOS 8u/0.3u sets the memory at slow (6u: 0.20 of a step against 0.15);
+PMOS 4u/0.2u on 0.8 um2 of gate (8u/0.3u took 2.4 um2) for the phase lines' power, 0.16 of a step of memory} 300 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=1.36p ps=16.68u pd=8.34u}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=PH2}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MP2 l=0.3u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=2.72p ps=8.34u pd=16.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MP2 l=0.2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=1.36p ps=4.34u pd=8.68u}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l13 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l14 sig_type=std_logic lab=PH2B}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l15 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {Bucket plate A to the input. Same gate and reasons as the tap switch.} 300 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=1.36p ps=4.34u pd=8.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=1.02p ps=3.34u pd=6.68u}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l17 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l18 sig_type=std_logic lab=PH1B}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l19 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {VCMX gate: PMOS alone near 0.8 V; 4u/0.3u sets the refresh rate at slow} 300 170 0 0 0.2 0.2 {}
+T {VCMX gate: PMOS alone near 0.8 V; 3u/0.13u refreshes faster than 4u/0.3u at slow with less channel charge} 300 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.17p ps=2.68u pd=1.34u}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l21 sig_type=std_logic lab=B}
