@@ -1,0 +1,22 @@
+vq_column delay: the delay bench on slices 7 and 14, the other slices light
+.include spice/vq_column.spice
+.include benches/delay.inc
+
+xflash vinp vinm vrefp vrefn clk ph1 ph2
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ 0 0 0 trim_hi
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdd vss vq_column
+.end
