@@ -192,6 +192,37 @@ Trim code switched while the clock ran
 Trimrange thresholds depend on how the input reaches them
    At tt the threshold at code 8 read +3.25 mV on a falling ramp with the clock running throughout, against -1.25 mV on a rising ramp, and at slow the code-0 threshold read -82.25, -86.25 and -83.25 mV in three stimulus variants. The refresh memory alone predicts about 0.4 mV at 1 mV/ns. All four thresholds are now taken on rising ramps with the same window, which cancels most of it in the step and the range but not in the offset. This is open, together with the hysteresis at slow.
 
+Power
+-----
+
+Staircase power regressed to 9.28 mW at tt
+   The power row (9 mW at tt) was met before the VCMX buffer and the preamplifier's reset pull-ups went in, and the staircase bench then gave 9.28 mW. ``make power`` splits the staircase figure by block class with one 0 V ammeter a class in a copy of the deck. At 9.285 mW (the landed cut with the CLKT estimate moved) the latches took 3.54 mW, the local clock blocks 1.55, the phase line drivers 1.24, the preamplifiers and converters 0.80 each, vq_bias 0.55, the ladder 0.40, the pins 0.20 and the trim DACs 0.20. A second split of the local clocks gave the LCKB inverter 0.58 mW, the CKDB and CKD inverters 0.32 and 0.31 and the reset NAND 0.34, about the C V^2 f of their loads (the latch's 8u tracking switch, the converter's clock), and of vq_bias the gain loop 0.21, the swing loop 0.13, the core 0.10, the VCMX buffer 0.06 and the trim reference 0.05 mW. Three attempts followed, all on the schematic at tt unless named.
+
+   * Sharing charge between each phase's true and complement lines, with the drivers tri-stated and a transmission gate between the lines (an earlier cut, a phase-only deck): 1103 to 1481 uW against 1283 uW, with the edges 460 to 650 ps after the pin, past the start of tracking. Not kept.
+   * Smaller tap and input gates. A conductance probe at ss, -40 C, 1.08 V showed that the NMOS is best at L 0.3u and the PMOS at L 0.2u near 0.6 to 0.65 V (shorter channels have higher thresholds there), so a PMOS of 4u/0.2u (0.8 um2) carries what 8u/0.3u (2.4 um2) did at 0.65 V. The switch bench at slow then showed that the NMOS width sets the memory (6u gave 0.20 of a step against 0.16 at 8u, 0.21 convergence against 0.23), while the PMOS can shrink to 4u (0.160) and the VCMX switch to 3u/0.13u (0.145 with the 5u PMOS, and less channel charge on VCMX: its ripple went from 22.8 to 16.7 mV at tt). The phase drivers went from 1.24 to 1.01 mW and the staircase to 8.98 mW with 8u/0.3u NMOS, 4u/0.2u PMOS and the 3u/0.13u VCMX switch (with the ladder change below, 2.0u segments). At tt and fast the switch bench's memory fell to 0.004 and 0.001 of a step.
+   * A longer ladder segment. The ladder draws 0.40 mW from the references at 0.31 mA a string. Segments of 2.0u and 2.4u (1.25 and 1.5 times the resistance) gave 0.32 and 0.27 mW and 8.98 and 8.94 mW in all, with 16 of 16 steps in the staircase at tt with both and at slow with 2.4u. The staircase that wakes at code 0 then read 14 of 16 at slow with 2.4u and the new switches (slice 7 fired one step early, at steps 7 and 8) and 13 of 16 with 2.4u and the old switches, against 16 of 16 with 1.6u and either switch and with 2.0u and the new switches. The higher tap impedance brings back the history dependence of the review's finding Q5.
+
+   The landed cut has 2.0u segments (16 of 16 in the bottom-wake staircase at slow, 8.98 mW at tt). With 2.4u segments a 14 um tap capacitor in place of the 10 um one also gave 16 of 16 at slow, but it does not fit the 14 um ladder cell, so it was left for a redraw. The row is met by 0.02 mW, and the plan's 8.70 mW is not: the rest sits in loads that the latch's regeneration and the converter's timing set (LCKB, CKD), in the gain loop's replicas and in the phase lines' column wire, none of which was changed here.
+
+Layout
+------
+
+Leaf cells fail DRC once placed in the slice
+   The first slice script loaded the leaf cells from their .mag files, and the slice's GDS then failed Gat.a, Act.a, Cnt.c, V1.c and M1.b inside cells that had passed on their own (trim DAC, local clocks, converter, preamplifier). Magic generated the kit's devices again when it read the .mag files. The slice now reads each leaf cell's own checked GDS with ``gds readonly true``, and only M3.b notches were left where a short Metal3 run joined two via squares at 0.3 um of height. Runs under 1 um are drawn at the squares' full 0.4 um.
+
+Plate parasitics of the drawn subtractor
+   The extraction of vq_subtractor gives about 15 fF on plate A (4.8 fF to VIN, 4.6 fF to VSS, 2.5 fF to TAP) against the 4 fF estimate and 7.7 fF on B (2.5 fF to X, 2.4 fF to VSS, 1.6 fF to A) against 0.5 fF. Much of it is Cb's Metal5 bottom plate over the substrate and the 0.6 um gap between the two capacitors. B's share moves k (Cpb / Cb against Cx / Cc), so the fixed point and the memory at slow must be checked on the extracted slice before the benches move to it.
+
+Regeneration on the extracted slice
+   The regen bench on the extracted slice first gave 28.6 / 31.5 ps at tt, 22.7 / 24.3 ps at fast and 45.2 / 48.1 ps at slow (-40 / 105 C), faster than the schematic at tt (42.8 / 49.6 ps), and one earlier run 73.95 ps at slow, -40 C. The bench's trace is the magnitude of the output difference, which hid the sign. With the signed differences at slow, -40 C the schematic's latch holds +7.4 mV at the edge and grows from there, while the extracted one holds -34 mV, the preamplifier outputs are kicked from -22 to +50 mV within 100 ps, and the latch passes through zero at about 175 ps and regenerates the other way, so the fit started from 0.7 mV. PM carried 3.00 fF to LCKB and PP 0.11 fF: 0.87 fF where the latch's INM bar ran 0.89 um above its LCKB bar for 17 um, and about 2.1 fF from the slice's LCKB riser, 0.7 um beside PM's riser. Two attempts, both on the kick:
+
+   * LCKB inside the latch moved off the INM bar (Metal1 1.3 um above the tail gate, rising beside the tracking switch): PM to LCKB 2.48 fF, slow 44.6 / 46.2 ps, and the latch still reversed (23.7 mV at the edge, 1.3 mV before it grew).
+   * The slice's LCKB riser moved 3.7 um clear of the preamplifier outputs' risers, over the latch: PM to LCKB 0.78 fF, and the reversal is gone. The row then reads 48.9 / 55.9 ps at tt, 50.7 / 65.3 ps at slow and 50.2 / 51.0 ps at fast, against 34.1 / 46.9 ps at slow on the schematic. This is the drawn latch's own figure: each output carries about 9 fF of wire (2.76 fF to the other output, 1.7 to 2.0 fF to the regeneration node, about 2 fF to VSS) against the 2 fF estimate, at about 3 ps a fF at slow.
+
+   * The latch's output buses 1.6 um apart instead of 1.0 um (the cell grows from 19.46 to 20.06 um): OUTP to OUTM 2.64 fF against 2.76 fF, and the row reads 47.6 / 54.6 ps at tt, 50.7 / 64.9 ps at slow and 48.8 / 48.2 ps at fast (-40 / 105 C). The buses carry little of the outputs' 9 fF, so the rest sits in the device rows and the load resistors beside them.
+
+   All three changes are kept, because a kick on one input is an offset that follows the clock edge, and the wider bus pitch moved no figure the wrong way. The row stays pending. Shorter outputs (two rows of tail units to halve the latch's width, a symmetric cross-pair gate run) belong to the latch's redesign.
+
 Simulation time
 ---------------
 
@@ -202,4 +233,4 @@ Presets dropped by the transient operating point
    In the first cut three slow trim runs lost their X presets to ngspice's fallback to a transient operating point, which leaves latches undecided. Every bench that holds a slice now sets a 1 Tohm shunt on each node, and a run whose log shows "Transient op started" is void: the command benches raise on it (visorq.ngspice), and the decks run benches/op_check.py after the simulation.
 
 Trim runs are transient-bound
-   A trim run takes about 35 s of one core: the circuit loads in under a second, and the rest is the 42 ns of transient with the clocks running (0.75 s a nanosecond). KLU gave no gain (36.1 s against 35.4 s) and a 100 ps print step only 9 %. The probes at the held code went from eight to six and at the neighbour from five to four (0.5 mV resolution), and the delay bench's first hold starts from its preset fixed point and runs 5 refreshes instead of 10, to keep CI within its CPU budget.
+   A trim run takes about 35 s of one core: the circuit loads in under a second, and the rest is the 42 ns of transient with the clocks running (0.75 s a nanosecond). KLU gave no gain (36.1 s against 35.4 s) and a 100 ps print step only 9 %. The probes at the held code went from eight to six and at the neighbour from five to four (0.5 mV resolution), and the delay bench's first hold starts from its preset fixed point and runs 5 refreshes instead of 10, to keep CI within its CPU budget. Later, with CI at 209.5 CPU minutes, a 50 ps print step was tried on the 60 slow trim runs: they took 33 s of one core each (user time of the whole signoff sim command), but the pre-trim offset sigma at slice 14 moved from 17.44 to 16.55 mV, so the step size reaches the figures and the change was not kept.

@@ -232,3 +232,80 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - minor
      - Floor 0.96 with alpha matched to k
      - switch bench at fast: alpha 0.980, k 0.984
+
+The cut that closed most corners was reviewed again (Q1 to Q8), and the plan revised for it was read once more (R1 to R5). Figures in these rows come from the runs named in them. Rows marked open are not yet fixed and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The power row, once met, regressed to 9.28 mW at tt
+     - serious
+     - PMOS tap and input gates 8u/0.3u to 4u/0.2u, VCMX switch 4u/0.3u to 3u/0.13u, ladder segments 1.6u to 2.0u long (design notes, Power). The plan's 8.70 mW is not reached
+     - staircase bench at tt, schematic: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README)
+   * - Q2
+     - Latch misses 45 ps at 105 C (tail in triode at slow, converter kick at tt)
+     - serious
+     - Open: the latch and converter redesign. On the drawn slice the row is missed at every corner
+     - regen bench in signoff/vq_slice.toml on the extracted slice: 47.6 / 54.6 ps at tt, 50.7 / 64.9 ps at slow, 48.8 / 48.2 ps at fast (-40 / 105 C)
+   * - Q3
+     - Converter sets the delay at slow
+     - serious
+     - Open
+     - delay bench (column deck): 439.8 ps at slow, -40 C, slice 14 rising, in the column comparison (doc/delay_column.rst)
+   * - Q4
+     - The 0.5 LSB decision after an opposite full scale leans on the refresh memory
+     - serious
+     - Open
+     - delay bench prints the X and latch-input overdrive of each case
+   * - Q5
+     - Thresholds depend on the input's history at slow
+     - serious
+     - Open
+     - staircase_bottom bench at slow (see the design notes, Power, for the run with the landed sizes)
+   * - Q6
+     - CI has no room for the drawn slice, the faults and the flow
+     - serious
+     - The delay row runs on a column deck within 2.7 ps of the whole macro in every case at 0.47 of its CPU time (doc/delay_column.rst; the macro's own run at slow, -40 C falls back to the transient operating point); the whole macro stays as ``make delay-macro``
+     - .ci/run prints its CPU minutes; README cost table
+   * - Q7
+     - The pre-trim offset is twice what the devices explain
+     - minor
+     - Open
+     - trim bench, 20 samples
+   * - Q8
+     - A wire estimate hangs on a net that nothing uses
+     - minor
+     - The 3 fF estimate is CWCLKT on CLKT
+     - slice netlist read (build/vq_slice.spice)
+   * - R1
+     - An up-and-down staircase counted naively passes wrong codes
+     - serious
+     - Open: the two-way staircase is not built yet
+     - staircase at every corner, both directions (not built yet)
+   * - R2
+     - The landed latch tail cannot saturate at balance at slow, 105 C
+     - serious
+     - Open: latch redesign
+     - regen bench prints the tail's Vds at balance (not built yet)
+   * - R3
+     - Firing the converter earlier moves its kick into the fit
+     - serious
+     - Open: converter redesign
+     - regen bench, fits with the converter clocked and held (not built yet)
+   * - R4
+     - A faster converter does not fit 0.60 mW
+     - serious
+     - Budgets revised to converters 0.85 mW, phase lines 0.70 and bias 0.45. The split gives converters 0.80, phase drivers 1.01 and bias 0.55 mW, so the last two are over
+     - ``make power`` (README power table)
+   * - R5
+     - A fault aimed at the model's agreement reruns 180 trim runs
+     - serious as reported
+     - The README's cost table lists every added item against 200 minutes
+     - .ci/run prints its CPU minutes; README cost table
