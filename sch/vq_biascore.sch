@@ -10,76 +10,20 @@ C {devices/opin.sym} -400 -1320 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -400 -1280 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=VSS}
 T {constant-gm core and start-up} -40 -1280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1200 0 0 {name=MC1A l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1200 0 0 {name=MC1A l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 20 -1230 0 0 {name=l1 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 20 -1170 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 -1200 0 0 {name=l3 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 20 -1200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {core diode unit, 10 uA} -40 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -1200 0 0 {name=MC1B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 320 -1230 0 0 {name=l5 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 320 -1170 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 -1200 0 0 {name=l7 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 320 -1200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {core diode unit, 10 uA} 260 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1200 0 0 {name=MC2A l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {core diode unit, 10 uA, 2 units in parallel (m=2)} -40 -1155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -1200 0 0 {name=MC2A l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 -1230 0 0 {name=l9 sig_type=std_logic lab=CGMX}
 C {devices/lab_pin.sym} 620 -1170 0 0 {name=l10 sig_type=std_logic lab=CGMS}
 C {devices/lab_pin.sym} 580 -1200 0 0 {name=l11 sig_type=std_logic lab=CGMN}
 C {devices/lab_pin.sym} 620 -1200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 560 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -1200 0 0 {name=MC2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 920 -1230 0 0 {name=l13 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 920 -1170 0 0 {name=l14 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 880 -1200 0 0 {name=l15 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 920 -1200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 860 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -1200 0 0 {name=MC2C l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 -1230 0 0 {name=l17 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 1220 -1170 0 0 {name=l18 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 1180 -1200 0 0 {name=l19 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 1220 -1200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 1160 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -1200 0 0 {name=MC2D l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 -1230 0 0 {name=l21 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 1520 -1170 0 0 {name=l22 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 1480 -1200 0 0 {name=l23 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 1520 -1200 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 1460 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -1200 0 0 {name=MC2E l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1820 -1230 0 0 {name=l25 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 1820 -1170 0 0 {name=l26 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 1780 -1200 0 0 {name=l27 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 1820 -1200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 1760 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -1200 0 0 {name=MC2F l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2120 -1230 0 0 {name=l29 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 2120 -1170 0 0 {name=l30 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 2080 -1200 0 0 {name=l31 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 2120 -1200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 2060 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -1200 0 0 {name=MC2G l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2420 -1230 0 0 {name=l33 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 2420 -1170 0 0 {name=l34 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 2380 -1200 0 0 {name=l35 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 2420 -1200 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 2360 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -1200 0 0 {name=MC2H l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2720 -1230 0 0 {name=l37 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 2720 -1170 0 0 {name=l38 sig_type=std_logic lab=CGMS}
-C {devices/lab_pin.sym} 2680 -1200 0 0 {name=l39 sig_type=std_logic lab=CGMN}
-C {devices/lab_pin.sym} 2720 -1200 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {four times the diode, K = 4} 2660 -1155 0 0 0.2 0.2 {}
+T {four times the diode, K = 4, 8 units in parallel (m=8)} 560 -1155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -1200 0 0 {name=RC1 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3000 -1230 0 0 {name=l41 sig_type=std_logic lab=CGMS}
 C {devices/lab_pin.sym} 3000 -1170 0 0 {name=l42 sig_type=std_logic lab=CGMR1}
@@ -128,45 +72,17 @@ C {devices/lab_pin.sym} 1500 -1030 0 0 {name=l65 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1500 -970 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {VBN line decoupling, slew limited} 1460 -955 0 0 0.2 0.2 {}
 T {VBN line driver} -40 1320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MC5A l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MC5A l=1u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l1001 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l1002 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l1003 sig_type=std_logic lab=CGMX}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l1004 sig_type=std_logic lab=VDD}
-T {matches MC4, feeds VBN line} -40 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1400 0 0 {name=MC5B l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 320 1370 0 0 {name=l1005 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 1430 0 0 {name=l1006 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 280 1400 0 0 {name=l1007 sig_type=std_logic lab=CGMX}
-C {devices/lab_pin.sym} 320 1400 0 0 {name=l1008 sig_type=std_logic lab=VDD}
-T {matches MC4, feeds VBN line} 260 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MC6A l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {matches MC4, feeds VBN line, 2 units in parallel (m=2)} -40 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MC6A l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l1009 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l1010 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l1011 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 620 1400 0 0 {name=l1012 sig_type=std_logic lab=VSS}
-T {VBN diode unit, 10 uA} 560 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=MC6B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 920 1370 0 0 {name=l1013 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 1430 0 0 {name=l1014 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 1400 0 0 {name=l1015 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 1400 0 0 {name=l1016 sig_type=std_logic lab=VSS}
-T {VBN diode unit, 10 uA} 860 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MC6C l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 1370 0 0 {name=l1017 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 1430 0 0 {name=l1018 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 1400 0 0 {name=l1019 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 1400 0 0 {name=l1020 sig_type=std_logic lab=VSS}
-T {VBN diode unit, 10 uA} 1160 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1400 0 0 {name=MC6D l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 1370 0 0 {name=l1021 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1520 1430 0 0 {name=l1022 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1400 0 0 {name=l1023 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1520 1400 0 0 {name=l1024 sig_type=std_logic lab=VSS}
-T {VBN diode unit, 10 uA} 1460 1445 0 0 0.2 0.2 {}
+T {VBN diode unit, 10 uA, 4 units in parallel (m=4)} 560 1445 0 0 0.2 0.2 {}

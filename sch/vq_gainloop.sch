@@ -11,76 +11,27 @@ C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=VCMX}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=VBPA}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MLDB0 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MLDB0 l=0.16u w=1.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l2 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {replica load B, 0.75 I per load} -40 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=MLDB1 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 320 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -570 0 0 {name=l6 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l7 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 320 -600 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {replica load B, 0.75 I per load} 260 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MLDB2 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 620 -630 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -570 0 0 {name=l10 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l11 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 620 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {replica load B, 0.75 I per load} 560 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=MLDB3 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 920 -630 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -570 0 0 {name=l14 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l15 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 920 -600 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {replica load B, 0.75 I per load} 860 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MIDB0 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {replica load B, 0.75 I per load, 4 units in parallel (m=4)} -40 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MIDB0 l=0.2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l18 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l19 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 1160 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MIDB1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 -630 0 0 {name=l21 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1520 -570 0 0 {name=l22 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l23 sig_type=std_logic lab=VCMX}
-C {devices/lab_pin.sym} 1520 -600 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 1460 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MTDB0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {half-circuit copy on VCMX, 2 units in parallel (m=2)} 1160 -555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MTDB0 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1820 -630 0 0 {name=l25 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1820 -570 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1820 -600 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1760 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MTDB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2120 -630 0 0 {name=l29 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 2120 -570 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 -600 0 0 {name=l31 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 -600 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 2060 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MTDB2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l33 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l35 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} -40 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MTDB3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 320 -330 0 0 {name=l37 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l39 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 260 -255 0 0 0.2 0.2 {}
+T {tail unit, same density as the preamp, 4 units in parallel (m=4)} 1760 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MIM0 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=M}
@@ -88,153 +39,34 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l42 sig_type=std_logic lab=SM}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l43 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {half-circuit copy on VCMX} 560 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MTM0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MTM0 l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 920 -330 0 0 {name=l45 sig_type=std_logic lab=SM}
 C {devices/lab_pin.sym} 920 -270 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l47 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 860 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=MTM1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 -330 0 0 {name=l49 sig_type=std_logic lab=SM}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=l51 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 -300 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1160 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MLDA0 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {tail unit, same density as the preamp, 2 units in parallel (m=2)} 860 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MLDA0 l=0.16u w=1.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l54 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l55 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {replica load A, 1.25 I per load} 1460 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MLDA1 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 1820 -330 0 0 {name=l57 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 -270 0 0 {name=l58 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1780 -300 0 0 {name=l59 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 1820 -300 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {replica load A, 1.25 I per load} 1760 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=MLDA2 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 2120 -330 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 -270 0 0 {name=l62 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l63 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 2120 -300 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {replica load A, 1.25 I per load} 2060 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MLDA3 l=0.16u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.391p ad=0.391p ps=2.98u pd=2.98u}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l66 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l67 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {replica load A, 1.25 I per load} -40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIDA0 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {replica load A, 1.25 I per load, 4 units in parallel (m=4)} 1460 -255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIDA0 l=0.2u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l69 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l70 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l71 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MIDA1 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l73 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l74 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l75 sig_type=std_logic lab=VCMX}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MIDA2 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l77 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l78 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l79 sig_type=std_logic lab=VCMX}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MIDA3 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l81 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l82 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l83 sig_type=std_logic lab=VCMX}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 1160 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MIDA4 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l85 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l86 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l87 sig_type=std_logic lab=VCMX}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {half-circuit copy on VCMX} 1460 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTDA0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {half-circuit copy on VCMX, 5 units in parallel (m=5)} 260 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTDA0 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l89 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l91 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1760 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MTDA1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2120 -30 0 0 {name=l93 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2120 30 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l95 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 0 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 2060 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MTDA2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l97 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l99 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} -40 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MTDA3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l101 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l103 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 260 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MTDA4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l105 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l107 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 560 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MTDA5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 920 270 0 0 {name=l109 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 920 330 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l111 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 920 300 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 860 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MTDA6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l113 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l115 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1160 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MTDA7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1520 270 0 0 {name=l117 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l119 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1460 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MTDA8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1820 270 0 0 {name=l121 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 1820 330 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l123 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 1760 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MTDA9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2120 270 0 0 {name=l125 sig_type=std_logic lab=SA}
-C {devices/lab_pin.sym} 2120 330 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 300 0 0 {name=l127 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 2120 300 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {tail unit, same density as the preamp} 2060 345 0 0 0.2 0.2 {}
+T {tail unit, same density as the preamp, 10 units in parallel (m=10)} 1760 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RK1 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l129 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l130 sig_type=std_logic lab=RK1}

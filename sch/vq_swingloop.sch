@@ -33,91 +33,21 @@ C {devices/lab_pin.sym} 1220 -570 0 0 {name=l84 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {always on, quarter clock switch} 1160 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MR2A l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -600 0 0 {name=MR2A l=0.5u w=2u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1520 -630 0 0 {name=l87 sig_type=std_logic lab=REPT}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l89 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 1460 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MR2B l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 1820 -630 0 0 {name=l91 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 1820 -570 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l93 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 1820 -600 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 1760 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MR2C l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2120 -630 0 0 {name=l95 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 2120 -570 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 -600 0 0 {name=l97 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 2120 -600 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 2060 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MR2D l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2420 -630 0 0 {name=l99 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 2420 -570 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 -600 0 0 {name=l101 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 2420 -600 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 2360 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -600 0 0 {name=MR2E l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 2720 -630 0 0 {name=l103 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 2720 -570 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l105 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 2720 -600 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 2660 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -600 0 0 {name=MR2F l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 3020 -630 0 0 {name=l217 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 3020 -570 0 0 {name=l218 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2980 -600 0 0 {name=l219 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 3020 -600 0 0 {name=l220 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 2960 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -600 0 0 {name=MR2G l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 3320 -630 0 0 {name=l221 sig_type=std_logic lab=REPT}
-C {devices/lab_pin.sym} 3320 -570 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3280 -600 0 0 {name=l223 sig_type=std_logic lab=VBL}
-C {devices/lab_pin.sym} 3320 -600 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {latch tail unit, seven of 28} 3260 -555 0 0 0.2 0.2 {}
+T {latch tail unit, seven of 28, 7 units in parallel (m=7)} 1460 -555 0 0 0.2 0.2 {}
 T {swing reference VDD - 0.80 V: 16 uA of trim current into 24 units} -40 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MW1A l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MW1A l=2u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l108 sig_type=std_logic lab=SWM}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l109 sig_type=std_logic lab=TGATE}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l110 sig_type=std_logic lab=VDD}
-T {trim current unit, 1.6 uA} -40 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MW1B l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 320 -430 0 0 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -370 0 0 {name=l112 sig_type=std_logic lab=SWM}
-C {devices/lab_pin.sym} 280 -400 0 0 {name=l113 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 320 -400 0 0 {name=l114 sig_type=std_logic lab=VDD}
-T {trim current unit, 1.6 uA} 260 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MW1C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 620 -430 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -370 0 0 {name=l116 sig_type=std_logic lab=SWM}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l117 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 620 -400 0 0 {name=l118 sig_type=std_logic lab=VDD}
-T {trim current unit, 1.6 uA} 560 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MW1D l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 920 -430 0 0 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -370 0 0 {name=l120 sig_type=std_logic lab=SWM}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l121 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 920 -400 0 0 {name=l122 sig_type=std_logic lab=VDD}
-T {trim current unit, 1.6 uA} 860 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MW1E l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l123 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=l124 sig_type=std_logic lab=SWM}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l125 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l126 sig_type=std_logic lab=VDD}
-T {trim current unit, 1.6 uA} 1160 -355 0 0 0.2 0.2 {}
+T {trim current unit, 1.6 uA, 5 units in parallel (m=5)} -40 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MW2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l127 sig_type=std_logic lab=SWMB}

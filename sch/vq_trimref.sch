@@ -97,41 +97,13 @@ C {devices/lab_pin.sym} 1220 630 0 0 {name=l258 sig_type=std_logic lab=TGATE}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l259 sig_type=std_logic lab=TA}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l260 sig_type=std_logic lab=VDD}
 T {matches MT4} 1160 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MT6A l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MT6A l=2u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l261 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l262 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l263 sig_type=std_logic lab=TGATE}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l264 sig_type=std_logic lab=VDD}
-T {five units, 8 uA into RT} 1460 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MT6B l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1820 570 0 0 {name=l265 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 630 0 0 {name=l266 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l267 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 1820 600 0 0 {name=l268 sig_type=std_logic lab=VDD}
-T {five units, 8 uA into RT} 1760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MT6C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2120 570 0 0 {name=l269 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 630 0 0 {name=l270 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 2080 600 0 0 {name=l271 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2120 600 0 0 {name=l272 sig_type=std_logic lab=VDD}
-T {five units, 8 uA into RT} 2060 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 600 0 0 {name=MT6D l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l273 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 630 0 0 {name=l274 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 2380 600 0 0 {name=l275 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2420 600 0 0 {name=l276 sig_type=std_logic lab=VDD}
-T {five units, 8 uA into RT} 2360 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=MT6E l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2720 570 0 0 {name=l277 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 630 0 0 {name=l278 sig_type=std_logic lab=RT}
-C {devices/lab_pin.sym} 2680 600 0 0 {name=l279 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2720 600 0 0 {name=l280 sig_type=std_logic lab=VDD}
-T {five units, 8 uA into RT} 2660 645 0 0 0.2 0.2 {}
+T {five units, 8 uA into RT, 5 units in parallel (m=5)} 1460 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RT1 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l289 sig_type=std_logic lab=RT}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l290 sig_type=std_logic lab=TR1}
@@ -213,318 +185,17 @@ C {devices/lab_pin.sym} 2100 970 0 0 {name=l327 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 2100 1030 0 0 {name=l328 sig_type=std_logic lab=VSS}
 T {small, VBT column gates decouple} 2060 1045 0 0 0.2 0.2 {}
 T {VBT line, two trim units a source} -40 1520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MT7A l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MT7A l=2u w=1u ng=1 m=15 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l1025 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l1026 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l1027 sig_type=std_logic lab=TGATE}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l1028 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} -40 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MT7B l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 320 1570 0 0 {name=l1029 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 1630 0 0 {name=l1030 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 280 1600 0 0 {name=l1031 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 320 1600 0 0 {name=l1032 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 260 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MT7C l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 620 1570 0 0 {name=l1033 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 1630 0 0 {name=l1034 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=l1035 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 620 1600 0 0 {name=l1036 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 560 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=MT7D l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 920 1570 0 0 {name=l1037 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1630 0 0 {name=l1038 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 880 1600 0 0 {name=l1039 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 920 1600 0 0 {name=l1040 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 860 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MT7E l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1220 1570 0 0 {name=l1041 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1630 0 0 {name=l1042 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l1043 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 1220 1600 0 0 {name=l1044 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 1160 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1600 0 0 {name=MT7F l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1520 1570 0 0 {name=l1045 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 1630 0 0 {name=l1046 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1480 1600 0 0 {name=l1047 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 1520 1600 0 0 {name=l1048 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 1460 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MT7G l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 1820 1570 0 0 {name=l1049 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 1630 0 0 {name=l1050 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1780 1600 0 0 {name=l1051 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 1820 1600 0 0 {name=l1052 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 1760 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1600 0 0 {name=MT7H l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2120 1570 0 0 {name=l1053 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 1630 0 0 {name=l1054 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2080 1600 0 0 {name=l1055 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2120 1600 0 0 {name=l1056 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 2060 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1600 0 0 {name=MT7I l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2420 1570 0 0 {name=l1057 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 1630 0 0 {name=l1058 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2380 1600 0 0 {name=l1059 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2420 1600 0 0 {name=l1060 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 2360 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1600 0 0 {name=MT7J l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 2720 1570 0 0 {name=l1061 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2720 1630 0 0 {name=l1062 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2680 1600 0 0 {name=l1063 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 2720 1600 0 0 {name=l1064 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 2660 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1600 0 0 {name=MT7K l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 3020 1570 0 0 {name=l1065 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3020 1630 0 0 {name=l1066 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2980 1600 0 0 {name=l1067 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 3020 1600 0 0 {name=l1068 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 2960 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 1600 0 0 {name=MT7L l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 3320 1570 0 0 {name=l1069 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3320 1630 0 0 {name=l1070 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 3280 1600 0 0 {name=l1071 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 3320 1600 0 0 {name=l1072 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 3260 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1600 0 0 {name=MT7M l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 3620 1570 0 0 {name=l1073 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3620 1630 0 0 {name=l1074 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 3580 1600 0 0 {name=l1075 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 3620 1600 0 0 {name=l1076 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 3560 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1600 0 0 {name=MT7N l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 3920 1570 0 0 {name=l1077 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3920 1630 0 0 {name=l1078 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 3880 1600 0 0 {name=l1079 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 3920 1600 0 0 {name=l1080 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 3860 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1600 0 0 {name=MT7O l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-C {devices/lab_pin.sym} 4220 1570 0 0 {name=l1081 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4220 1630 0 0 {name=l1082 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 4180 1600 0 0 {name=l1083 sig_type=std_logic lab=TGATE}
-C {devices/lab_pin.sym} 4220 1600 0 0 {name=l1084 sig_type=std_logic lab=VDD}
-T {trim source unit, 1.6 uA} 4160 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT8A l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {trim source unit, 1.6 uA, 15 units in parallel (m=15)} -40 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MT8A l=4u w=0.5u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l1085 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l1086 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l1087 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l1088 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} -40 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MT8B l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 320 1770 0 0 {name=l1089 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 1830 0 0 {name=l1090 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 1800 0 0 {name=l1091 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 1800 0 0 {name=l1092 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 260 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=MT8C l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 620 1770 0 0 {name=l1093 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 1830 0 0 {name=l1094 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 1800 0 0 {name=l1095 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 1800 0 0 {name=l1096 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 560 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MT8D l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 920 1770 0 0 {name=l1097 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 1830 0 0 {name=l1098 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 1800 0 0 {name=l1099 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=l1100 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 860 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MT8E l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1220 1770 0 0 {name=l1101 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 1830 0 0 {name=l1102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l1103 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 1800 0 0 {name=l1104 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1160 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MT8F l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1520 1770 0 0 {name=l1105 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 1830 0 0 {name=l1106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 1800 0 0 {name=l1107 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 1800 0 0 {name=l1108 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1460 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1800 0 0 {name=MT8G l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1820 1770 0 0 {name=l1109 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 1830 0 0 {name=l1110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l1111 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 1800 0 0 {name=l1112 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1760 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MT8H l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2120 1770 0 0 {name=l1113 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 1830 0 0 {name=l1114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 1800 0 0 {name=l1115 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 1800 0 0 {name=l1116 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2060 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MT8I l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2420 1770 0 0 {name=l1117 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 1830 0 0 {name=l1118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 1800 0 0 {name=l1119 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 1800 0 0 {name=l1120 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2360 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1800 0 0 {name=MT8J l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2720 1770 0 0 {name=l1121 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 1830 0 0 {name=l1122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2680 1800 0 0 {name=l1123 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 1800 0 0 {name=l1124 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2660 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MT8K l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l1125 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l1126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l1127 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l1128 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} -40 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2000 0 0 {name=MT8L l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 320 1970 0 0 {name=l1129 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 2030 0 0 {name=l1130 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 2000 0 0 {name=l1131 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 2000 0 0 {name=l1132 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 260 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MT8M l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 620 1970 0 0 {name=l1133 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 2030 0 0 {name=l1134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 2000 0 0 {name=l1135 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 2000 0 0 {name=l1136 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 560 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2000 0 0 {name=MT8N l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 920 1970 0 0 {name=l1137 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 2030 0 0 {name=l1138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 2000 0 0 {name=l1139 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 2000 0 0 {name=l1140 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 860 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT8O l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1220 1970 0 0 {name=l1141 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 2030 0 0 {name=l1142 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 2000 0 0 {name=l1143 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 2000 0 0 {name=l1144 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1160 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2000 0 0 {name=MT8P l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1520 1970 0 0 {name=l1145 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 2030 0 0 {name=l1146 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 2000 0 0 {name=l1147 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 2000 0 0 {name=l1148 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1460 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT8Q l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1149 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1150 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1151 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 2000 0 0 {name=l1152 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1760 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2000 0 0 {name=MT8R l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2120 1970 0 0 {name=l1153 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 2030 0 0 {name=l1154 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1155 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 2000 0 0 {name=l1156 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2060 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2000 0 0 {name=MT8S l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2420 1970 0 0 {name=l1157 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 2030 0 0 {name=l1158 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 2000 0 0 {name=l1159 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 2000 0 0 {name=l1160 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2360 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2000 0 0 {name=MT8T l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2720 1970 0 0 {name=l1161 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 2030 0 0 {name=l1162 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1163 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 2000 0 0 {name=l1164 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2660 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MT8U l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 20 2170 0 0 {name=l1165 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 20 2230 0 0 {name=l1166 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l1167 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 20 2200 0 0 {name=l1168 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} -40 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MT8V l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 320 2170 0 0 {name=l1169 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 2230 0 0 {name=l1170 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l1171 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 320 2200 0 0 {name=l1172 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 260 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MT8W l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 620 2170 0 0 {name=l1173 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 2230 0 0 {name=l1174 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 2200 0 0 {name=l1175 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 620 2200 0 0 {name=l1176 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 560 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MT8X l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 920 2170 0 0 {name=l1177 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 2230 0 0 {name=l1178 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 880 2200 0 0 {name=l1179 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 920 2200 0 0 {name=l1180 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 860 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MT8Y l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1220 2170 0 0 {name=l1181 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 2230 0 0 {name=l1182 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 2200 0 0 {name=l1183 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1220 2200 0 0 {name=l1184 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1160 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2200 0 0 {name=MT8Z l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1520 2170 0 0 {name=l1185 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 2230 0 0 {name=l1186 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 2200 0 0 {name=l1187 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1520 2200 0 0 {name=l1188 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1460 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2200 0 0 {name=MT8AA l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 1820 2170 0 0 {name=l1189 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 2230 0 0 {name=l1190 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1780 2200 0 0 {name=l1191 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1820 2200 0 0 {name=l1192 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 1760 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2200 0 0 {name=MT8AB l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2120 2170 0 0 {name=l1193 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 2230 0 0 {name=l1194 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 2200 0 0 {name=l1195 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2120 2200 0 0 {name=l1196 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2060 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2200 0 0 {name=MT8AC l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2420 2170 0 0 {name=l1197 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 2230 0 0 {name=l1198 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2380 2200 0 0 {name=l1199 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2420 2200 0 0 {name=l1200 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2360 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2200 0 0 {name=MT8AD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.17p ad=0.17p ps=1.68u pd=1.68u}
-C {devices/lab_pin.sym} 2720 2170 0 0 {name=l1201 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 2230 0 0 {name=l1202 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2680 2200 0 0 {name=l1203 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 2720 2200 0 0 {name=l1204 sig_type=std_logic lab=VSS}
-T {VBT diode, trim unit, 0.8 uA} 2660 2245 0 0 0.2 0.2 {}
+T {VBT diode, trim unit, 0.8 uA, 30 units in parallel (m=30)} -40 1845 0 0 0.2 0.2 {}
