@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard sch/vq_*.sch)))
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout crossings power delay-macro clean
+.PHONY: all netlists layout model logic crossings power delay-macro clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -36,6 +36,18 @@ power: netlists
 	signoff sim signoff/visor_quant.toml staircase --corner tt > build/power/staircase.log 2>&1
 	python3 benches/power_split.py $(STAIRCASE_TT) build/power/split > build/power/split.txt
 	@cat build/power/split.txt
+
+# model: its unit tests, then the SQNR bench at tt on the extracted slice
+model: netlists layout
+	python3 -m unittest tests.test_model tests.test_loop tests.test_search tests.test_trim
+	signoff sim signoff/visor_quant.toml sqnr --corner tt --out build/model
+
+# logic: the trim search against the model in Icarus, then its OpenROAD flow
+logic:
+	python3 -m unittest tests.test_trim_logic
+	@mkdir -p build/logic/search build/logic/flow
+	SIGNOFF_DIR=$(CURDIR)/build/logic/search python3 benches/trim_logic.py
+	SIGNOFF_DIR=$(CURDIR)/build/logic/flow python3 benches/trim_flow.py
 
 # layout: each leaf cell's Magic script, then the slice from their GDS; the
 # slice is compared against its schematic without the wire estimates

@@ -110,52 +110,3 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=l91 sig_type=std_logic lab=CKD}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l92 sig_type=std_logic lab=CKDB}
 C {devices/lab_pin.sym} 1200 60 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 340 0 1 {name=l94 sig_type=std_logic lab=VSS}
-T {estimated wire loads, removed once the slice is drawn} -40 1000 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 1100 0 0 {name=CWXP m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l500 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l501 sig_type=std_logic lab=VSS}
-T {X to the preamplifier gate, about 10 um} -40 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1100 0 0 {name=CWXM m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l502 sig_type=std_logic lab=XM}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l503 sig_type=std_logic lab=VSS}
-T {X to the preamplifier gate, about 10 um} 160 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1100 0 0 {name=CWPP m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l504 sig_type=std_logic lab=PP}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l505 sig_type=std_logic lab=VSS}
-T {preamplifier to latch and trim DAC} 360 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1100 0 0 {name=CWPM m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l506 sig_type=std_logic lab=PM}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l507 sig_type=std_logic lab=VSS}
-T {preamplifier to latch and trim DAC} 560 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 1100 0 0 {name=CWLP m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l508 sig_type=std_logic lab=LP}
-C {devices/lab_pin.sym} 800 1130 0 0 {name=l509 sig_type=std_logic lab=VSS}
-T {latch output to converter} 760 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 1100 0 0 {name=CWLM m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1000 1070 0 0 {name=l510 sig_type=std_logic lab=LM}
-C {devices/lab_pin.sym} 1000 1130 0 0 {name=l511 sig_type=std_logic lab=VSS}
-T {latch output to converter} 960 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1100 0 0 {name=CWCLKT m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1200 1070 0 0 {name=l512 sig_type=std_logic lab=CLKT}
-C {devices/lab_pin.sym} 1200 1130 0 0 {name=l513 sig_type=std_logic lab=VSS}
-T {regeneration clock, across the latch} 1160 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 1100 0 0 {name=CWLCKB m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1400 1070 0 0 {name=l514 sig_type=std_logic lab=LCKB}
-C {devices/lab_pin.sym} 1400 1130 0 0 {name=l515 sig_type=std_logic lab=VSS}
-T {tracking clock, across the latch} 1360 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1100 0 0 {name=CWRSTB m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1600 1070 0 0 {name=l516 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 1600 1130 0 0 {name=l517 sig_type=std_logic lab=VSS}
-T {reset pulse to the latch} 1560 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1100 0 0 {name=CWCKD m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1800 1070 0 0 {name=l518 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1800 1130 0 0 {name=l519 sig_type=std_logic lab=VSS}
-T {converter clock} 1760 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 1100 0 0 {name=CWCKDB m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2000 1070 0 0 {name=l520 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 2000 1130 0 0 {name=l521 sig_type=std_logic lab=VSS}
-T {converter clock} 1960 1145 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 1100 0 0 {name=CWD m=1 value=3f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2200 1070 0 0 {name=l522 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 2200 1130 0 0 {name=l523 sig_type=std_logic lab=VSS}
-T {output to the slice edge} 2160 1145 0 0 0.2 0.2 {}

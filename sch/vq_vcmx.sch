@@ -11,7 +11,7 @@ C {devices/opin.sym} -400 -1280 0 0 {name=p4 lab=VCMX}
 C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p6 lab=VSS}
 T {VCMX buffer} -40 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MX1 l=0.5u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MX1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l1 sig_type=std_logic lab=XTAIL}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l2 sig_type=std_logic lab=CGMN}
@@ -20,6 +20,13 @@ C {devices/lab_pin.sym} 20 1200 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {tail, two constant-gm units (about 20 uA at tt,
 12 uA at slow): sets gm of the pair, so the
 Miller capacitor and the unity-gain frequency} -40 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MX2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=l5 sig_type=std_logic lab=XTAIL}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l6 sig_type=std_logic lab=CGMN}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {second tail unit} 260 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MX3 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l9 sig_type=std_logic lab=XG}
@@ -52,7 +59,7 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l22 sig_type=std_logic lab=XA}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l23 sig_type=std_logic lab=XG}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {matches MX5} 1760 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MO1 l=0.5u w=16u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MO1 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l26 sig_type=std_logic lab=XG}
@@ -63,7 +70,19 @@ XG can fall to XTAIL, so the source current
 rises only when VCMX falls, to about 130 uA
 within 10 mV at slow. Short L keeps it
 saturated at 0.28 V of drop (1.08 V)} -40 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MS1 l=0.5u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1600 0 0 {name=MO2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {devices/lab_pin.sym} 320 1570 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l30 sig_type=std_logic lab=XG}
+C {devices/lab_pin.sym} 320 1630 0 0 {name=l31 sig_type=std_logic lab=VCMX}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MO3 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=5.44p ad=5.44p ps=32.68u pd=32.68u}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=l34 sig_type=std_logic lab=XG}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=l35 sig_type=std_logic lab=VCMX}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 920 1570 0 0 {name=l37 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 880 1600 0 0 {name=l38 sig_type=std_logic lab=CGMN}
@@ -72,6 +91,18 @@ C {devices/lab_pin.sym} 920 1600 0 0 {name=l40 sig_type=std_logic lab=VSS}
 T {sink, three constant-gm units: the
 refresh draws current from VCMX, so the
 sink only sets the quiescent point} 860 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=l41 sig_type=std_logic lab=VCMX}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l42 sig_type=std_logic lab=CGMN}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1600 0 0 {name=MS3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {devices/lab_pin.sym} 1520 1570 0 0 {name=l45 sig_type=std_logic lab=VCMX}
+C {devices/lab_pin.sym} 1480 1600 0 0 {name=l46 sig_type=std_logic lab=CGMN}
+C {devices/lab_pin.sym} 1520 1630 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 1600 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RZ w=0.5u l=15u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1970 0 0 {name=l49 sig_type=std_logic lab=XG}
 C {devices/lab_pin.sym} 0 2030 0 0 {name=l50 sig_type=std_logic lab=XZ}

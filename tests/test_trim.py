@@ -1,6 +1,6 @@
 import unittest
 
-from visorq.trim import HELD_TESTS, NEIGHBOUR_TESTS, TrimResult, majority, neighbour_code, parse_log, search_code
+from visorq.trim import HELD_TESTS, NEIGHBOUR_TESTS, TrimResult, majority, neighbour_code, parse_log, search_code, slice_is_flat
 
 
 def bisect(true_threshold, center, window, tests):
@@ -16,17 +16,19 @@ def bisect(true_threshold, center, window, tests):
     return trace
 
 
-def result(offset, step, code, slice_index=7):
-    ideal = (slice_index - 7) * 0.075
+def probes(offset, step, code, ideal):
     held = ideal + offset + (code - 7.5) * step
-    error = held - ideal
-    near = neighbour_code(code, error)
+    near = neighbour_code(code, held - ideal)
     near_threshold = held + (near - code) * step
+    return bisect(held, ideal, 0.048, 16), near, bisect(near_threshold, held + (near - code) * 0.008, 0.008, 14)
+
+
+def result(offset, step, code, slice_index=7, point=None):
+    """A run whose corner has this offset and step, and its trim point those of point (default the same)."""
+    ideal = (slice_index - 7) * 0.075
     reads = [[1, 1, 1] if code >> bit & 1 else [0, 0, 0] for bit in (3, 2, 1, 0)]
-    return TrimResult(slice_index, reads, code,
-                      bisect(held, ideal, 0.048, 16),
-                      near,
-                      bisect(near_threshold, held + (near - code) * 0.008, 0.008, 14))
+    return TrimResult(slice_index, reads, code, *probes(offset, step, code, ideal),
+                      *probes(*(point or (offset, step)), code, ideal))
 
 
 class SearchTest(unittest.TestCase):
@@ -85,6 +87,26 @@ class FiguresTest(unittest.TestCase):
             run.figures()
 
 
+class ModelTest(unittest.TestCase):
+    def test_same_code_gives_no_gap(self):
+        # offset +3.8 mV, step 7.5 mV at the trim point: the search ends at 7
+        figures = result(0.0040, 0.0070, 7, point=(0.0038, 0.0075)).figures()
+        self.assertEqual(figures["model_code"], 7)
+        self.assertLess(figures["model_gap_mv"], 1e-6)
+
+    def test_another_code_costs_a_corner_step(self):
+        # the transistors held 8 where the trim-point figures give 7
+        figures = result(0.0040, 0.0070, 8, point=(0.0038, 0.0075)).figures()
+        self.assertEqual(figures["model_code"], 7)
+        self.assertAlmostEqual(figures["model_gap_mv"], figures["step_mv"], places=3)
+
+    def test_trim_point_reversed_step_fails(self):
+        run = result(0.004, 0.007, 7)
+        run.point_neighbour = [(level, 1 - bit) for level, bit in run.point_neighbour]
+        with self.assertRaises(ValueError):
+            run.figures()
+
+
 class LogTest(unittest.TestCase):
     LOG = "\n".join([
         "trace preset 0.78 0.781 0.779",
@@ -95,7 +117,10 @@ class LogTest(unittest.TestCase):
         "trace code 9",
     ] + [f"trace held {0.001 * k} {1.2 if k > 2 else 0.0}" for k in range(HELD_TESTS)]
       + ["trace neighbour_code 8"]
-      + [f"trace neighbour {-0.001 * k} {1.2 if k < 3 else 0.0}" for k in range(NEIGHBOUR_TESTS)])
+      + [f"trace neighbour {-0.001 * k} {1.2 if k < 3 else 0.0}" for k in range(NEIGHBOUR_TESTS)]
+      + [f"trace point_held {0.001 * k} {1.2 if k > 1 else 0.0}" for k in range(HELD_TESTS)]
+      + ["trace point_neighbour_code 8"]
+      + [f"trace point_neighbour {-0.001 * k} {1.2 if k < 2 else 0.0}" for k in range(NEIGHBOUR_TESTS)])
 
     def test_parse(self):
         run = parse_log(self.LOG, 7, 1.2)
@@ -108,6 +133,19 @@ class LogTest(unittest.TestCase):
     def test_truncated_log_fails(self):
         with self.assertRaises(ValueError):
             parse_log(self.LOG.rsplit("\n", 3)[0], 7, 1.2)
+        with self.assertRaises(ValueError):
+            parse_log(self.LOG.replace("trace point_neighbour_code 8", ""), 7, 1.2)
+
+    def test_trim_point_run_stands_for_the_corner(self):
+        lines = [line for line in self.LOG.split("\n")
+                 if not line.startswith(("trace held", "trace neighbour"))]
+        run = parse_log("\n".join(lines + ["trace corner trim_point"]), 7, 1.2)
+        self.assertEqual(run.held, run.point_held)
+        self.assertEqual(run.neighbour_code, 8)
+        with self.assertRaises(ValueError):
+            parse_log("\n".join(lines + ["trace corner trim_point"]), 7, 1.08)
+        with self.assertRaises(ValueError):
+            parse_log(self.LOG + "\ntrace corner trim_point", 7, 1.2)
 
     def test_garbled_line_fails(self):
         with self.assertRaises(ValueError):
@@ -116,6 +154,26 @@ class LogTest(unittest.TestCase):
             parse_log(self.LOG.replace("trace search 1 0 0 0", "trace search 1 0 0"), 7, 1.2)
         with self.assertRaises(ValueError):
             parse_log(self.LOG.replace("trace held 0.004 1.2", "trace held 0.004 1.5"), 7, 1.2)
+
+
+
+class SliceNamesTest(unittest.TestCase):
+    SCHEMATIC = ".subckt vq_slice A B\nxsp A B VSS vq_subtractor\n.ends\n"
+    EXTRACTED = ".subckt vq_slice A B\nC0 xsp_a VSS 1f\n.ends\n"
+
+    def test_schematic_slice_is_hierarchical(self):
+        self.assertFalse(slice_is_flat(self.SCHEMATIC))
+
+    def test_extracted_slice_is_flat(self):
+        self.assertTrue(slice_is_flat(self.EXTRACTED))
+
+    def test_netlist_without_the_slice_fails(self):
+        with self.assertRaises(ValueError):
+            slice_is_flat(".subckt vq_bias A\n.ends\n")
+
+    def test_slice_with_neither_naming_fails(self):
+        with self.assertRaises(ValueError):
+            slice_is_flat(".subckt vq_slice A\nR1 A VSS 1k\n.ends\n")
 
 
 if __name__ == "__main__":

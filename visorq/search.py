@@ -5,6 +5,7 @@ from dataclasses import dataclass
 BITS = 4
 TOP_CODE = (1 << BITS) - 1
 READS = 3
+NOMINAL_STEP = 0.008
 SETTLE_REFRESHES = 16
 
 

@@ -4,17 +4,22 @@ The search follows the production procedure: the input is forced to the
 slice's ideal threshold plus half a nominal step, and the code is set from
 the MSB, keeping a bit when D reads 1 in a majority of three reads. The code
 is then held at the corner's supply and temperature, and the threshold is
-found at that code and at its neighbour toward the ideal level.
+found at that code and at its neighbour toward the ideal level. The same
+two thresholds are found at the trim point right after the search, which
+gives the model its trim-point offset and step.
 """
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
+from visorq import model
 from visorq.ngspice import SUPPLIES
+from visorq.search import NOMINAL_STEP
 from visorq.threshold import ideal_threshold, threshold
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
-NOMINAL_STEP = 0.008
 READS = 3
 
 # CLK rises at FIRST_EDGE + k ns; D is read READ_AFTER after an edge, and the
@@ -24,8 +29,15 @@ READ_AFTER = 0.95e-9
 STOP_AFTER = 1.05e-9
 
 HELD_TESTS = 6
-NEIGHBOUR_TESTS = 4
+NEIGHBOUR_TESTS = 5
 FIRST_REACH = 0.001
+# the step varies by about a factor of four over corners and samples on the
+# drawn slice, so the neighbour's probes widen faster
+NEIGHBOUR_REACH = 0.002
+
+
+def at_trim_point(vdd, temp):
+    return abs(vdd - TRIM_VDD) < 1e-6 and abs(temp - TRIM_TEMP) < 1e-6
 
 
 def majority(reads):
@@ -61,6 +73,9 @@ class TrimResult:
     held: list = field(default_factory=list)
     neighbour_code: int = -1
     neighbour: list = field(default_factory=list)
+    point_held: list = field(default_factory=list)
+    point_neighbour_code: int = -1
+    point_neighbour: list = field(default_factory=list)
 
     def figures(self):
         """Figures in mV: error at the held code, pre-trim offset, step and gap to the best code."""
@@ -77,6 +92,9 @@ class TrimResult:
         error = held - ideal
         offset = error - (self.code - 7.5) * step
         best = min(abs(error + (code - self.code) * step) for code in range(16))
+        point_offset, point_step, point_half = self._trim_point(ideal)
+        comparator = model.Comparator(self.slice_index, offset=offset, step=step,
+                                      trim_point_offset=point_offset, trim_point_step=point_step)
         return {
             "trim_code": self.code,
             "threshold_error_mv": abs(error) * 1e3,
@@ -85,7 +103,24 @@ class TrimResult:
             "step_mv": step * 1e3,
             "gap_mv": (abs(error) - best) * 1e3,
             "resolution_mv": max(held_half, near_half) * 1e3,
+            "point_offset_mv": point_offset * 1e3,
+            "point_step_mv": point_step * 1e3,
+            "point_resolution_mv": point_half * 1e3,
+            "model_code": model.trim(comparator).code,
+            "model_gap_mv": model.gap(comparator, held) * 1e3,
         }
+
+    def _trim_point(self, ideal):
+        held, held_half = threshold(*zip(*self.point_held))
+        near, near_half = threshold(*zip(*self.point_neighbour))
+        if self.point_neighbour_code != neighbour_code(self.code, held - ideal):
+            raise ValueError(f"the run probed code {self.point_neighbour_code} at the trim point, "
+                             "not the neighbour toward the ideal level")
+        step = (near - held) / (self.point_neighbour_code - self.code)
+        if step <= 0:
+            raise ValueError(f"a higher code lowered the threshold at the trim point ({step * 1e3:.3f} mV a code)")
+        offset = held - ideal - (self.code - 7.5) * step
+        return offset, step, max(held_half, near_half)
 
 
 def parse_log(text, slice_index, vdd):
@@ -96,7 +131,8 @@ def parse_log(text, slice_index, vdd):
     """
     reads = {}
     codes = {}
-    points = {"held": [], "neighbour": []}
+    points = {"held": [], "neighbour": [], "point_held": [], "point_neighbour": []}
+    corner_is_trim_point = False
     for line in text.splitlines():
         if not line.startswith("trace "):
             continue
@@ -104,20 +140,31 @@ def parse_log(text, slice_index, vdd):
         try:
             if kind == "search" and len(values) == 1 + READS:
                 reads[int(values[0])] = [_digital(word, TRIM_VDD) for word in values[1:]]
-            elif kind in ("code", "neighbour_code") and len(values) == 1:
+            elif kind in ("code", "neighbour_code", "point_neighbour_code") and len(values) == 1:
                 codes[kind] = int(float(values[0]))
             elif kind in points and len(values) == 2:
-                points[kind].append((float(values[0]), _digital(values[1], vdd)))
+                supply = TRIM_VDD if kind.startswith("point_") else vdd
+                points[kind].append((float(values[0]), _digital(values[1], supply)))
+            elif kind == "corner" and values == ["trim_point"]:
+                corner_is_trim_point = True
             elif kind != "preset":
                 raise ValueError
         except ValueError:
             raise ValueError(f"garbled line: {line!r}") from None
-    if sorted(reads) != [0, 1, 2, 3] or len(codes) != 2:
+    if sorted(reads) != [0, 1, 2, 3] or "code" not in codes:
         raise ValueError("the run did not finish its search")
-    if len(points["held"]) != HELD_TESTS or len(points["neighbour"]) != NEIGHBOUR_TESTS:
-        raise ValueError("the run did not finish its threshold probes")
+    if corner_is_trim_point:
+        if not at_trim_point(vdd, TRIM_TEMP) or points["held"] or points["neighbour"] or "neighbour_code" in codes:
+            raise ValueError("a run at the trim point probes the corner apart")
+        points["held"], points["neighbour"] = points["point_held"], points["point_neighbour"]
+        codes["neighbour_code"] = codes.get("point_neighbour_code")
+    for where in ("point_", ""):
+        if (len(points[where + "held"]) != HELD_TESTS or len(points[where + "neighbour"]) != NEIGHBOUR_TESTS
+                or where + "neighbour_code" not in codes):
+            raise ValueError("the run did not finish its threshold probes")
     return TrimResult(slice_index, [reads[bit] for bit in (3, 2, 1, 0)], codes["code"],
-                      points["held"], codes["neighbour_code"], points["neighbour"])
+                      points["held"], codes["neighbour_code"], points["neighbour"],
+                      points["point_held"], codes["point_neighbour_code"], points["point_neighbour"])
 
 
 def _digital(word, vdd):
@@ -133,6 +180,11 @@ def deck(slice_index, header, netlist, vdd, temp):
     """The ngspice deck: search at 27 C and 1.2 V, then the held code at the corner."""
     i = slice_index
     ideal = ideal_threshold(i)
+    flat = slice_is_flat(Path(netlist).read_text())
+
+    def plate(subtractor, net):
+        return f"{subtractor}_{net}" if flat else f"{subtractor}.{net}"
+
     force = ideal + NOMINAL_STEP / 2
     lines = [
         f"vq_slice {i} trim search and held threshold",
@@ -197,13 +249,18 @@ def deck(slice_index, header, netlist, vdd, temp):
         "* coupling capacitors and buckets preset to their converged charge: X at",
         "* VIN - TAP + VCMX, the bucket's input plate at the tap and its other plate at VCMX",
         ".ic v(xdut.xp)={xpre_p} v(xdut.xm)={xpre_m}",
-        ".ic v(xdut.xsp.a)={apre_p} v(xdut.xsm.a)={apre_m} v(xdut.xsp.b)={bpre} v(xdut.xsm.b)={bpre}",
+        f".ic v(xdut.{plate('xsp', 'a')})={{apre_p}} v(xdut.{plate('xsm', 'a')})={{apre_m}}",
+        f".ic v(xdut.{plate('xsp', 'b')})={{bpre}} v(xdut.{plate('xsm', 'b')})={{bpre}}",
         f".save v(d) v(vinp) v(vinm) v(vcmx) v({_up(i + 1)}) v({_down(i + 1)})",
         "",
         ".control",
     ]
     lines += _preset(TRIM_VDD, TRIM_TEMP, i)
-    lines += _search(TRIM_VDD)
+    lines += _search(TRIM_VDD, ideal)
+    if at_trim_point(vdd, temp):
+        # the trim point is the corner, so its probes stand for both
+        lines += ["echo \"trace corner trim_point\"", ".endc", ".end", ""]
+        return "\n".join(lines)
     lines += [
         "",
         "* hold the code at the corner",
@@ -218,6 +275,33 @@ def deck(slice_index, header, netlist, vdd, temp):
     lines += _bisect(vdd, ideal)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def slice_is_flat(netlist):
+    """True when vq_slice is the extracted, flat netlist, whose inner nets read xsp_a for xsp.a.
+
+    The schematic slice holds its subtractors as instances xsp and xsm; the
+    extracted one holds their nets under flat names. A netlist with no
+    vq_slice, or with neither, raises.
+    """
+    body = []
+    inside = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "vq_slice"
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(line.lower())
+    if not body:
+        raise ValueError("the netlist holds no vq_slice")
+    text = "\n".join(body)
+    hierarchical = re.search(r"(?m)^xsp\s", text) is not None
+    flat = re.search(r"\bxsp_a\b", text) is not None
+    if hierarchical == flat:
+        raise ValueError("vq_slice is neither the schematic (instance xsp) nor the extracted slice (net xsp_a)")
+    return flat
 
 
 def _up(k):
@@ -252,9 +336,12 @@ def _preset(vdd, temp, i):
     ]
 
 
-def _search(vdd):
-    lines = ["", "* search, MSB first, three reads a trial"]
+def _search(vdd, ideal):
+    lines = ["", "* search, MSB first, three reads a trial, then the threshold at the trim point"]
     stops = [FIRST_EDGE + (4 * k + 4) * 1e-9 + STOP_AFTER for k in range(4)]
+    start = FIRST_EDGE + 16e-9
+    tests = HELD_TESTS + NEIGHBOUR_TESTS
+    stops += [start + (2 * j + 2) * 1e-9 + STOP_AFTER for j in range(tests)]
     lines += [f"stop when time = {t:.6g}" for t in stops[:-1]]
     lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}",
               "let k3 = 1", "let k2 = 0", "let k1 = 0", "let k0 = 0"]
@@ -273,6 +360,9 @@ def _search(vdd):
     lines.append("let code = 8*k3 + 4*k2 + 2*k1 + k0")
     lines.append("echo \"trace code $&code\"")
     lines.append("set held_code = \"$&code\"")
+    lines += _start_probe(f"{ideal:.6g}")
+    lines += ["alter vlevel dc = $&probe", "resume"]
+    lines += _probes(vdd, ideal, start, "point_")
     return lines
 
 
@@ -283,9 +373,17 @@ def _bisect(vdd, ideal):
     lines += [f"stop when time = {t:.6g}" for t in stops[:-1]]
     lines += [f"tran 20p {stops[-1] - 0.05e-9:.6g}", "let code = $held_code"]
     lines += _start_probe(f"{ideal:.6g}")
+    lines += _probes(vdd, ideal, FIRST_EDGE, "")
+    return lines
+
+
+def _probes(vdd, ideal, start, prefix):
+    # one probe every two clock periods from start; the tran's stops are the caller's
+    tests = HELD_TESTS + NEIGHBOUR_TESTS
+    lines = []
     for j in range(tests):
-        read = FIRST_EDGE + (2 * j + 2) * 1e-9 + READ_AFTER
-        kind = "held" if j < HELD_TESTS else "neighbour"
+        read = start + (2 * j + 2) * 1e-9 + READ_AFTER
+        kind = prefix + ("held" if j < HELD_TESTS else "neighbour")
         lines += [f"meas tran q{j} find v(d) at={read:.6g}",
                   f"echo \"trace {kind} $&probe $&q{j}\"",
                   f"if q{j} gt {vdd / 2:.6g}", "  let high = probe", "  let hashigh = 1",
@@ -294,21 +392,21 @@ def _bisect(vdd, ideal):
                   "  if hashigh gt 0", "    let probe = high - reach", "  else",
                   "    let probe = low + reach", "  end", "  let reach = 2*reach", "end"]
         if j == HELD_TESTS - 1:
-            lines += _to_neighbour(vdd, ideal)
+            lines += _to_neighbour(vdd, ideal, prefix)
         if j < tests - 1:
             lines += ["alter vlevel dc = $&probe", "resume"]
     return lines
 
 
-def _start_probe(level):
+def _start_probe(level, reach=FIRST_REACH):
     # Probes widen from the expected level by doubling steps until both
     # answers are seen, then halve the bracket. Keeping the input near the
     # threshold matters: a large excursion leaves (1 - alpha) of itself on the
     # coupling capacitor, and the refresh removes only a fifth of that a period.
-    return ["let haslow = 0", "let hashigh = 0", f"let reach = {FIRST_REACH:.6g}", f"let probe = {level}"]
+    return ["let haslow = 0", "let hashigh = 0", f"let reach = {reach:.6g}", f"let probe = {level}"]
 
 
-def _to_neighbour(vdd, ideal):
+def _to_neighbour(vdd, ideal, prefix):
     return [
         "",
         "* neighbour code toward the ideal threshold",
@@ -319,7 +417,7 @@ def _to_neighbour(vdd, ideal):
         "if error gt 0", "  let ncode = code - 1", "end",
         "if ncode gt 15", "  let ncode = 14", "end",
         "if ncode lt 0", "  let ncode = 1", "end",
-        "echo \"trace neighbour_code $&ncode\"",
+        f"echo \"trace {prefix}neighbour_code $&ncode\"",
         "let n3 = floor(ncode/8)",
         "let n2 = floor((ncode - 8*n3)/4)",
         "let n1 = floor((ncode - 8*n3 - 4*n2)/2)",
@@ -327,4 +425,4 @@ def _to_neighbour(vdd, ideal):
     ] + [f"let v{b} = n{b}*{vdd:.6g}" for b in range(4)] + [
         f"alter vt{b} dc = $&v{b}" for b in range(4)] + [
         f"let nstep = {NOMINAL_STEP:.6g}*(ncode - code)",
-    ] + _start_probe("held + nstep") + [""]
+    ] + _start_probe("held + nstep", NEIGHBOUR_REACH) + [""]
