@@ -236,7 +236,7 @@ Trim runs are transient-bound
    A trim run takes about 35 s of one core: the circuit loads in under a second, and the rest is the 42 ns of transient with the clocks running (0.75 s a nanosecond). KLU gave no gain (36.1 s against 35.4 s) and a 100 ps print step only 9 %. The probes at the held code went from eight to six and at the neighbour from five to four (0.5 mV resolution), and the delay bench's first hold starts from its preset fixed point and runs 5 refreshes instead of 10, to keep CI within its CPU budget. Later, with CI at 209.5 CPU minutes, a 50 ps print step was tried on the 60 slow trim runs: they took 33 s of one core each (user time of the whole signoff sim command), but the pre-trim offset sigma at slice 14 moved from 17.44 to 16.55 mV, so the step size reaches the figures and the change was not kept.
 
 Unit devices of vq_bias cost a third of a trim run
-   The trim reference, the gain and swing loops, the core and the VCMX buffer were drawn in the schematic as rows of unit devices (30 diode units on VBT, 15 trim source units, 10 tail units in the gain loop's replica, and so on), 242 devices in all, against about 130 in the slice. Each unit is a PSP instance that ngspice evaluates every iteration, so vq_bias took more of a trim run than the slice it serves. Each group of units with the same size and the same nets is now one instance with m set to the count (144 instances, the same devices and nets when counted with m), since the kit's device model scales its mismatch with m. A nominal trim run at tt, slice 7, gave the same trace in 21 s instead of 31 s. Mismatch samples draw fewer numbers now, so every sample of the trim bench is a new draw. The slice keeps its units, since they are drawn.
+   The trim reference, the gain and swing loops, the core and the VCMX buffer were drawn in the schematic as rows of unit devices (30 diode units on VBT, 15 trim source units, 10 tail units in the gain loop's replica, and so on), 242 devices in all, against about 130 in the slice. Each unit is a PSP instance that ngspice evaluates every iteration, so vq_bias took more of a trim run than the slice it serves. Each group of units with the same size and the same nets in the core, the trim reference and the two loops is now one instance with m set to the count (the same devices and nets when counted with m), since the kit's device model scales its threshold mismatch with m. A hand run of the trim deck at tt, slice 7, nominal, on the schematic slice gave the same trace in 21 s instead of 31 s of one core. The VCMX buffer was merged the same way at first, and the vcmx bench's loop-gain deck then lost its operating point at slow (gmin and source stepping failed, and ngspice fell back to the transient operating point), so the buffer keeps its unit devices. Mismatch samples draw fewer numbers now, so every sample of the trim bench is a new draw. The slice keeps its units, since they are drawn.
 
 Extracted slice in the array benches
    The trim bench's presets name the subtractor plates by their schematic paths (xsp.a), which the flat extracted slice calls xsp_a. visorq.trim reads which of the two the netlist holds and fails on a netlist with neither. The ladder segments of the other slices come from vq_ladder's schematic, since the extracted slice holds its own two segments flat.

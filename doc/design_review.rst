@@ -26,7 +26,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - MSB-first search truncates
      - serious
      - Force ideal + half a step, majority of reads
-     - trim bench (slice with vq_bias and vq_clkgen, 20 mismatch samples at slices 0, 7 and 14): largest gap to the best of the 16 codes 0 mV at tt in all 60 runs, where the corner is the trim point, so the search picks the best code; 16.75 mV at fast and 55.6 mV at slow, from drift between the trim point and the corner, and at slow also from hysteresis (design notes). Logic bench not built yet
+     - trim bench (slice with vq_bias and vq_clkgen, 20 mismatch samples at slices 0, 7 and 14): largest gap to the best of the 16 codes 0 mV at tt in all 60 runs, where the corner is the trim point, so the search picks the best code; 16.75 mV at fast and 55.6 mV at slow, from drift between the trim point and the corner, and at slow also from hysteresis (design notes). trim_logic bench: vq_trim_search against visorq.search on 105 comparators in seven searches, among them every code boundary and 1 uV either side of it (0 failures); the planted fault trim_search_any_read (a bit kept on any one read) is caught by it
    * - DR4
      - Latch cannot reach 45 ps at 160 uA, 300 mV
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - Model cannot reproduce codes held from 27 C
      - serious
      - Model carries offset and step at trim point and corner
-     - model_agreement row, model not built yet
+     - model_agreement row: the trim bench measures the threshold at the held code and its neighbour both at the trim point, right after the search, and at the corner, and prints the gap between the model's post-trim threshold (visorq.model, its own search on the trim-point figures) and the transistors' (figures in ``signoff/pending``)
    * - DR9
      - Start-up figure passes a dead bias
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work, read a second time (R1, R2), and revie
      - Search has no fail flag and reads unknown D as 0
      - minor
      - Out-of-range flag, X on D is a failure
-     - logic bench, not built yet
+     - trim_logic bench: cases beyond the range each way, stuck at 1 and at 0, and an unknown D, each checked for code and flags against visorq.search; the Icarus reset test counts unknown outputs after reset (0)
    * - DR14
      - Tap numbering is ambiguous
      - minor

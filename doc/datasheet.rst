@@ -1,0 +1,57 @@
+visor-quant datasheet
+=====================
+
+visor-quant is a 4-bit flash quantizer hard macro for the loop of a 1 GHz continuous-time delta-sigma ADC, on IHP SG13G2 with sg13_lv devices. Fifteen comparator slices compare the differential input against the taps of two interleaved rppd ladders and drive a 15-line thermometer code into the loop DAC. Each slice carries a 4-bit current trim DAC, whose codes are searched once by the tester at 27 C and 1.2 V and then held over supply and temperature.
+
+Operating conditions
+--------------------
+
+=====================  ==================================================
+Supply VDD             1.08 to 1.32 V
+Temperature            -40 to 105 C
+Clock CLK              1 GHz, 50 % duty, the rising edge samples
+Refresh PH1, PH2       250 MHz, non-overlapping, changing 200 to 400 ps after a rising CLK edge
+Input VINP, VINM       1.2 V peak-to-peak differential full scale, common mode 0.60 V
+References             VREFP 0.90 V and VREFN 0.30 V from at most 5 ohm
+Wake-up                280 ns from the start of the supply ramp, the last 100 ns with PH1 and PH2 running
+=====================  ==================================================
+
+Ports
+-----
+
+=============  =========  ============================================================
+Port           Direction  Description
+=============  =========  ============================================================
+VDD, VSS       supply
+VINP, VINM     input      about 8 pF each, the fifteen subtractors' switches and plates
+VREFP, VREFN   input      ladder ends, about 0.31 mA a string
+CLK            input      CMOS, about 0.39 pF: the pin's wire is the regeneration spine of all fifteen slices
+PH1, PH2       input      CMOS refresh phases into vq_clkgen's line drivers
+TRIMi_0..3     input      static trim code of slice i, bit 0 first, offset binary; a higher code raises the threshold
+D0..D14        output     thermometer code, CMOS, each line loaded by 20 fF; Di is 1 above (i - 7) x 75 mV
+=============  =========  ============================================================
+
+Trim procedure
+--------------
+
+The tester trims each part once, at 27 C and 1.2 V, with ``vq_trim_search`` (``rtl/vq_trim_search.sv``) clocked at the 250 MHz refresh rate. For each slice in turn the search names the slice on ``force_index``, and the tester forces the input to that slice's ideal threshold plus half a nominal step (4 mV). After 16 refreshes the code is set from the MSB: each trial code is applied, and its bit is kept when D reads 1 in two of three reads. The fifteen codes are then held on ``trim_code`` and written to the TRIM pins. A slice that ends at code 0 or 15 is flagged on ``out_of_range``, since the search cannot end there without its last read asking to go further, and an unknown D flags the slice on ``unknown``. Because of the half-step force, the held code rounds the threshold to within half a step at the trim point.
+
+The same search runs in Python in ``visorq/search.py``, and the model uses it to predict each slice's code from its trim-point offset and step.
+
+Figures
+-------
+
+The figures below come from ``signoff run signoff/visor_quant.toml`` named in the first line of the generated tables. The slice in every bench is the drawn slice, extracted with its wire capacitance (``make layout``); vq_bias, vq_clkgen and the other slices' ladder segments are simulated from their schematics, which signoff labels as "on the schematic". Slow is ss, 1.08 V, -40 C and fast is ff, 1.32 V, 105 C, with the kit's worst and best passive corners. Trim figures come from the trim bench (slices 0, 7 and 14, 20 mismatch samples each): the offset before trim is the threshold error at the held code less (code - 7.5) steps at the corner, the error after trim is the threshold error at the held code, and the model gap is the distance between the model's predicted post-trim threshold (its own search on the trim-point offset and step, applied with the corner's step) and the transistors' threshold. Runs whose threshold probes never bracketed the threshold print no figures and are counted as missing.
+
+.. include:: datasheet_figures.rst
+
+.. image:: trim_error.png
+
+.. image:: staircase.png
+
+Both plots and the tables are written by ``doc/datasheet.py`` from the run's folder. No delay against overdrive curve is given yet: the delay bench runs only at 0.5 LSB past slices 7 and 14.
+
+Model
+-----
+
+``visorq/model.py`` carries each comparator's offset and trim step at the trim point and at the corner, alpha, k and the memory (alpha - k) with the share of it that each refresh removes, and the switch residual. The trim bench measures the first four for every sample, and the sqnr bench takes alpha, k and the memory from the switch deck at its corner. ``visorq/loop.py`` places fifteen such comparators in an ideal second-order error-feedback loop (NTF (1 - z^-1)^2) at an oversampling ratio of 25 and returns the in-band SQNR of a -3 dBFS tone over 2^16 samples. The sqnr bench runs at nominal with no mismatch, so every comparator takes slice 7's figures. An ideal quantizer gives 80.1 dB against the textbook 79.8 dB.
