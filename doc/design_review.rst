@@ -248,7 +248,7 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
      - The power row, once met, regressed to 9.28 mW at tt
      - serious
      - PMOS tap and input gates 8u/0.3u to 4u/0.2u, VCMX switch 4u/0.3u to 3u/0.13u, ladder segments 1.6u to 2.0u long (design notes, Power). The plan's 8.70 mW is not reached
-     - staircase bench at tt, schematic: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README)
+     - staircase bench at tt, schematic slice with wire estimates: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README). On the extracted slice the clean-clone CI run reads 10.02 mW, so the row is open again (design notes, Extracted slice in the array benches)
    * - Q2
      - Latch misses 45 ps at 105 C (tail in triode at slow, converter kick at tt)
      - serious
@@ -258,31 +258,31 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
      - Converter sets the delay at slow
      - serious
      - Open
-     - delay bench (column deck): 439.8 ps at slow, -40 C, slice 14 rising, in the column comparison (doc/delay_column.rst)
+     - delay bench (column deck): 439.8 ps at slow, -40 C, slice 14 rising, on the schematic slice (doc/delay_column.rst); on the extracted slice D never switches at any corner, so the preamplifier's recovery (Q4) now comes first
    * - Q4
      - The 0.5 LSB decision after an opposite full scale leans on the refresh memory
      - serious
      - Open
-     - delay bench prints the X and latch-input overdrive of each case
+     - delay bench prints the X and latch-input overdrive of each case: on the extracted slice at tt, -40 C, slice 7 rising, X +63 mV and the latch input -257 mV at the sampling edge, with 20 to 22 fF of wire on each preamplifier output
    * - Q5
      - Thresholds depend on the input's history at slow
      - serious
      - Open
-     - staircase_bottom bench at slow (see the design notes, Power, for the run with the landed sizes)
+     - staircase_bottom bench at slow (see the design notes, Power, for the run with the landed sizes); on the extracted slice the staircase itself reads 15 of 16 at slow (slice 9 early). The trim bench shows it at the trim point too: slice 14, sample 5 at tt held code 6 after reading 1 at the 529 mV force, and the threshold probed right after was 534 +- 2 mV
    * - Q6
      - CI has no room for the drawn slice, the faults and the flow
      - serious
-     - The delay row runs on a column deck within 2.7 ps of the whole macro in every case at 0.47 of its CPU time (doc/delay_column.rst; the macro's own run at slow, -40 C falls back to the transient operating point); the whole macro stays as ``make delay-macro``
-     - .ci/run prints its CPU minutes; README cost table
+     - The delay row runs on a column deck within 2.7 ps of the whole macro in every case at 0.47 of its CPU time (doc/delay_column.rst; the macro's own run at slow, -40 C falls back to the transient operating point); the whole macro stays as ``make delay-macro``. vq_bias's parallel unit devices became instances with m, which cut a trim run by a third
+     - .ci/run prints its CPU minutes: 195.5 in the clean-clone CI run with the extracted slice in every bench, the trim-point probes, the sqnr, trim_logic and trim_flow benches and four planted faults; README cost table
    * - Q7
      - The pre-trim offset is twice what the devices explain
      - minor
      - Open
-     - trim bench, 20 samples
+     - trim bench, 20 samples a slice on the extracted slice: sigma 11.0 to 16.2 mV against the stretch row's 8 mV
    * - Q8
      - A wire estimate hangs on a net that nothing uses
      - minor
-     - The 3 fF estimate is CWCLKT on CLKT
+     - The 3 fF estimate was CWCLKT on CLKT; the slice has since lost its estimates to the extraction
      - slice netlist read (build/vq_slice.spice)
    * - R1
      - An up-and-down staircase counted naively passes wrong codes
