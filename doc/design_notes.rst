@@ -244,3 +244,4 @@ Extracted slice in the array benches
    With the extracted slice in every bench, the clean-clone CI run missed three rows that the schematic slice with its wire estimates had met: the staircase at slow (15 of 16, slice 9 fires at step 9), the power at tt (10.02 mW) and the delay, whose D never switches at any corner. The extraction explains the last two. The preamplifier outputs carry 21.9 and 20.1 fF of wire against the 2 fF estimate, and in the delay bench at tt, -40 C slice 7's latch input is still -257 mV when the clock samples 750 ps after the opposite full-scale hold, with X already at +63 mV. A split of the extracted staircase run gives the fifteen slices 7.57 mW (6.90 on the schematic) and the phase line drivers 1.38 mW (1.01), from the clock nets inside the slice (LCKB 20.9 fF, RSTB 16.5, CKD 13.0 against estimates of 2 to 3 fF) and about 17 fF a slice on each refresh phase line. Attempts on the layout:
 
    * Less wire on the preamplifier outputs and the clock nets: the trim DAC's outputs on Metal3 ending at its last drain, PP and PM brought straight down 3.4 um apart instead of side by side for 33 um, the clock block's pads and stubs removed, LCKB landing beside the latch's switch, and no two clock wires side by side. The extraction then gave PP 15.2 and PM 14.7 fF, LCKB 12.8, RSTB 12.4 and CKD 11.1 fF, the rest unchanged. The staircase read 10.07 mW and 16 of 16 at tt and 13 of 16 at slow (slices 8, 9 and 10 early), the delay bench's D switched at tt, 105 C but not at -40 C, and the regeneration row read 56.6 / 78.6 ps at tt against 47.6 / 54.6 ps. The old figure had leaned on a kick from LCKB onto PM (0.78 fF) that happened to favour the bench's input. Not kept: no row improved, and two got worse.
+   * The column lines reordered and respaced so that no refresh phase line runs beside its own complement, which swings the other way at the same edge: VBN between PH1T and PH1C, VBPA between PH2T and PH2C, CLKC (tied to VSS in the macro) between the two phases, about 1 um beside every phase line instead of 0.5 um, and the bias lines 0.3 um wide. True to complement fell from 5.05 to 0.10 fF on each phase, each phase line from about 17 fF to 11 to 12.7 fF a slice, and the switched capacitance of the four lines, counting the opposite pairs twice, from about 90 to 48 fF a slice. The bias lines' kicks from the two sides nearly cancel. The staircase at tt read 9.82 mW and 16 of 16 steps (a ``signoff sim`` run on that layout). Kept; the row is still missed by 0.82 mW.

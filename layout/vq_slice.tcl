@@ -22,20 +22,26 @@ set place(XLAT)  {vq_latch     106.0  0.0 0}
 set place(XC2C)  {vq_c2c       138.0  0.0 0}
 set place(XCLK)  {vq_clklocal  123.0 39.57 1}
 
-# Column lines on Metal4
-set column(VINP) 29.0
-set column(VINM) 29.9
-set column(PH1T) 30.8
-set column(PH1C) 31.7
-set column(PH2T) 32.6
-set column(PH2C) 33.5
-set column(VCMX) 34.4
-set column(VBN)  35.3
-set column(VBPA) 36.2
-set column(VBL)  37.1
-set column(VBT)  38.0
-set column(CLKC) 39.8
+# Column lines on Metal4. Every refresh phase line has a static line on
+# each side, so that no two lines that swing at the same edge are
+# neighbours: the bias line between a true and its complement line sees two
+# opposite kicks that cancel, and CLKC, held at VSS in the column, parts PH1
+# from PH2. The gaps beside the phase lines are 1 um instead of 0.5 um, and
+# the static lines, which carry no switching current, are 0.3 um wide.
+set column(VINP) 27.0
+set column(VINM) 27.9
+set column(PH1T) 29.425
+set column(VBN)  30.775
+set column(PH1C) 32.125
+set column(CLKC) 33.475
+set column(PH2T) 34.825
+set column(VBPA) 36.175
+set column(PH2C) 37.525
+set column(VCMX) 39.05
+set column(VBL)  39.9
+set column(VBT)  40.7
 set column(CLKT) 122.0
+foreach net {VBN CLKC VBPA VBL VBT} { set column_half($net) 0.15 }
 
 # Pad centres of the leaf cells, from their scripts' headers
 set pads(vq_ladder)     {FAR {12.0 22.6} TAP {12.0 0.4} VSS {2.5 0.4}}
@@ -175,7 +181,9 @@ rect metal3 0 24.4 $width 25.6
 
 # Column lines
 foreach net [array names column] {
-    rect metal4 [expr {$column($net) - 0.2}] 0 [expr {$column($net) + 0.2}] $height
+    set half 0.2
+    if {[info exists column_half($net)]} { set half $column_half($net) }
+    rect metal4 [expr {$column($net) - $half}] 0 [expr {$column($net) + $half}] $height
 }
 
 # Ladder segments: TAP down to the bottom edge, FAR up to the top edge
