@@ -248,12 +248,12 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
      - The power row, once met, regressed to 9.28 mW at tt
      - serious
      - PMOS tap and input gates 8u/0.3u to 4u/0.2u, VCMX switch 4u/0.3u to 3u/0.13u, ladder segments 1.6u to 2.0u long (design notes, Power). The plan's 8.70 mW is not reached
-     - staircase bench at tt, schematic slice with wire estimates: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README). On the extracted slice the clean-clone CI run reads 10.02 mW, so the row is open again (design notes, Extracted slice in the array benches)
+     - staircase bench at tt, schematic slice with wire estimates: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README). On the extracted slice the clean-clone CI run read 10.02 mW, and 9.82 mW once the column lines were reordered, so the row is open again with three recorded attempts (design notes, Extracted slice in the array benches)
    * - Q2
      - Latch misses 45 ps at 105 C (tail in triode at slow, converter kick at tt)
      - serious
      - Open: the latch and converter redesign. On the drawn slice the row is missed at every corner
-     - regen bench in signoff/vq_slice.toml on the extracted slice: 47.6 / 54.6 ps at tt, 50.7 / 64.9 ps at slow, 48.8 / 48.2 ps at fast (-40 / 105 C)
+     - regen bench on the extracted slice, in both configurations, clean-clone CI run: 47.5 / 54.7 ps at tt, 52.2 / 65.0 ps at slow, 48.5 / 48.1 ps at fast (-40 / 105 C)
    * - Q3
      - Converter sets the delay at slow
      - serious
@@ -278,7 +278,7 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
      - The pre-trim offset is twice what the devices explain
      - minor
      - Open
-     - trim bench, 20 samples a slice on the extracted slice: sigma 11.0 to 16.2 mV against the stretch row's 8 mV
+     - trim bench, 20 samples a slice on the extracted slice: sigma 11.0 to 16.3 mV against the stretch row's 8 mV
    * - Q8
      - A wire estimate hangs on a net that nothing uses
      - minor

@@ -10,7 +10,7 @@ visor-quant is a production-trimmed 4-bit flash quantizer hard macro for the loo
  tester:  vq_trim_search (force_index, D[14:0] -> trim_code) ; model: visorq/model.py, visorq/loop.py
 ```
 
-Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines. The slice is drawn in Magic (`layout/`, one Tcl script a leaf cell and one that places and wires them, `make layout`), passes DRC, LVS and extraction in `signoff/vq_slice.toml`, and every bench of `signoff/visor_quant.toml` that holds a slice simulates its extracted netlist. On the extracted slice the flash resolves the staircase at tt and fast but not at slow, the power row is missed (10.02 mW), and the delay bench's D never switches, because the preamplifier outputs carry ten times their estimated wire and recover too slowly; the trim range, threshold after trim, noise, start-up and stability rows hold at every corner, and the model, the SQNR, the trim search and its flow meet their rows except the model's agreement. Every open item stands in `signoff/pending`.
+Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines. The slice is drawn in Magic (`layout/`, one Tcl script a leaf cell and one that places and wires them, `make layout`), passes DRC, LVS and extraction in `signoff/vq_slice.toml`, and every bench of `signoff/visor_quant.toml` that holds a slice simulates its extracted netlist. On the extracted slice the flash resolves the staircase at tt and fast but not at slow, the power row is missed (9.82 mW), and the delay bench's D never switches, because the preamplifier outputs carry ten times their estimated wire and recover too slowly; the trim range, threshold after trim, noise, start-up and stability rows hold at every corner, and the model, the SQNR, the trim search and its flow meet their rows except the model's agreement. Every open item stands in `signoff/pending`.
 
 ## Ports
 
@@ -31,13 +31,13 @@ The rows come from the clean-clone CI run of this cut (`signoff run signoff/viso
 | Row | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Staircase, steps resolved with no bubble | 16 of 16 | 15 of 16 | 16 of 16 | 16 | staircase (missed at slow, pending) |
-| Macro power, input toggling between the extreme codes, with the CLK, PH1 and PH2 pins | 10.02 mW | | | 9 mW at tt | staircase (missed, pending) |
+| Macro power, input toggling between the extreme codes, with the CLK, PH1 and PH2 pins | 9.82 mW | | | 9 mW at tt | staircase (missed, pending) |
 | Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 9.0 mV | 9.0 mV | 9.0 mV | 15 mV | trim |
-| Model against transistors, post-trim threshold, largest gap | 10.5 mV | 16.0 mV | 8.4 mV | 3 mV | trim (missed, pending) |
-| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 13.3 / 11.0 / 12.4 mV | 16.2 / 13.0 / 14.2 mV | 12.9 / 12.4 / 11.4 mV | 8 mV, stretch | trim |
+| Model against transistors, post-trim threshold, largest gap | 16.0 mV | 16.0 mV | 8.1 mV | 3 mV | trim (missed, pending) |
+| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 13.6 / 11.0 / 13.4 mV | 16.3 / 12.7 / 14.1 mV | 12.0 / 12.4 / 11.6 mV | 8 mV, stretch | trim |
 | Trim range each way, slice 7 | | 77 mV | | 50 mV at slow | trimrange |
 | Delay, CLK to D at 0.5 LSB after an opposite full-scale hold | D never switches | D never switches | D never switches | 400 ps | delay, column deck (missed, pending) |
-| Latch regeneration time constant | 47.6 / 54.6 ps | 50.7 / 64.9 ps | 48.8 / 48.2 ps | 45 ps | regen (missed, pending) |
+| Latch regeneration time constant | 47.5 / 54.7 ps | 52.2 / 65.0 ps | 48.5 / 48.1 ps | 45 ps | regen (missed, pending) |
 | Input-referred noise of preamplifier and tracking latch, .noise estimate | | | 0.51 mV at worst | 1.5 mV | noise |
 | Swing loop phase margin | 70.6 deg and more | | | 50 deg | swingloop |
 | Trim reference phase margin | | | 70.2 deg and more | 50 deg | trimref |
@@ -75,6 +75,8 @@ The power splits as follows at tt. The figures come from `benches/power_split.py
 | Ladder, from the VREFP and VREFN currents | 0.32 mW | 0.32 mW | 0.40 mW |
 | CLK, PH1 and PH2 pins | 0.20 mW | 0.20 mW | |
 | Sum | 8.98 mW | 10.02 mW | 8.70 mW |
+
+The extracted column is from the layout before the column lines were reordered; with them reordered the staircase reads 9.82 mW, and the split has not been run again.
 
 ## Using it
 
