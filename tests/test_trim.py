@@ -1,6 +1,6 @@
 import unittest
 
-from visorq.trim import HELD_TESTS, NEIGHBOUR_TESTS, TrimResult, majority, neighbour_code, parse_log, search_code, slice_is_flat
+from visorq.trim import HELD_TESTS, NEIGHBOUR_TESTS, READS, TrimResult, majority, neighbour_code, parse_log, search_code, slice_is_flat
 
 
 def bisect(true_threshold, center, window, tests):
@@ -120,7 +120,9 @@ class LogTest(unittest.TestCase):
       + [f"trace neighbour {-0.001 * k} {1.2 if k < 3 else 0.0}" for k in range(NEIGHBOUR_TESTS)]
       + [f"trace point_held {0.001 * k} {1.2 if k > 1 else 0.0}" for k in range(HELD_TESTS)]
       + ["trace point_neighbour_code 8"]
-      + [f"trace point_neighbour {-0.001 * k} {1.2 if k < 2 else 0.0}" for k in range(NEIGHBOUR_TESTS)])
+      + [f"trace point_neighbour {-0.001 * k} {1.2 if k < 2 else 0.0}" for k in range(NEIGHBOUR_TESTS)]
+      + ["trace latch point 1.2 0.62"] * (READS * 4 + HELD_TESTS + NEIGHBOUR_TESTS)
+      + ["trace latch corner 0 -0.58"] * (HELD_TESTS + NEIGHBOUR_TESTS))
 
     def test_parse(self):
         run = parse_log(self.LOG, 7, 1.2)
@@ -129,6 +131,22 @@ class LogTest(unittest.TestCase):
         self.assertEqual(run.reads_by_bit[3], [1, 0, 1])
         self.assertEqual(run.neighbour_code, 8)
         self.assertEqual(len(run.held), HELD_TESTS)
+        self.assertEqual(len(run.latch), READS * 4 + 2 * (HELD_TESTS + NEIGHBOUR_TESTS))
+
+    def test_converter_against_latch(self):
+        figures = parse_log(self.LOG, 7, 1.2).figures()
+        self.assertEqual(figures["converter_misses"], 0)
+        self.assertEqual(figures["converter_checks"], READS * 4 + 2 * (HELD_TESTS + NEIGHBOUR_TESTS))
+        wrong = self.LOG.replace("trace latch corner 0 -0.58", "trace latch corner 1.2 -0.58", 1)
+        self.assertEqual(parse_log(wrong, 7, 1.2).figures()["converter_misses"], 1)
+        undecided = self.LOG.replace("trace latch corner 0 -0.58", "trace latch corner 1.2 -0.02", 1)
+        figures = parse_log(undecided, 7, 1.2).figures()
+        self.assertEqual(figures["converter_misses"], 0)
+        self.assertEqual(figures["converter_checks"], READS * 4 + 2 * (HELD_TESTS + NEIGHBOUR_TESTS) - 1)
+
+    def test_missing_latch_trace_fails(self):
+        with self.assertRaises(ValueError):
+            parse_log(self.LOG.replace("trace latch corner 0 -0.58\n", "", 1), 7, 1.2)
 
     def test_truncated_log_fails(self):
         with self.assertRaises(ValueError):
@@ -138,7 +156,7 @@ class LogTest(unittest.TestCase):
 
     def test_trim_point_run_stands_for_the_corner(self):
         lines = [line for line in self.LOG.split("\n")
-                 if not line.startswith(("trace held", "trace neighbour"))]
+                 if not line.startswith(("trace held", "trace neighbour", "trace latch corner"))]
         run = parse_log("\n".join(lines + ["trace corner trim_point"]), 7, 1.2)
         self.assertEqual(run.held, run.point_held)
         self.assertEqual(run.neighbour_code, 8)

@@ -27,6 +27,9 @@ READS = 3
 FIRST_EDGE = 0.5e-9
 READ_AFTER = 0.95e-9
 STOP_AFTER = 1.05e-9
+# latch difference read late in regeneration, before the reset pulse
+LATCH_AFTER = 0.4e-9
+LATCH_RESOLVED = 0.1
 
 HELD_TESTS = 6
 NEIGHBOUR_TESTS = 5
@@ -76,6 +79,7 @@ class TrimResult:
     point_held: list = field(default_factory=list)
     point_neighbour_code: int = -1
     point_neighbour: list = field(default_factory=list)
+    latch: list = field(default_factory=list)
 
     def figures(self):
         """Figures in mV: error at the held code, pre-trim offset, step and gap to the best code."""
@@ -108,7 +112,13 @@ class TrimResult:
             "point_resolution_mv": point_half * 1e3,
             "model_code": model.trim(comparator).code,
             "model_gap_mv": model.gap(comparator, held) * 1e3,
+            "converter_checks": len(self._resolved()),
+            "converter_misses": sum(d != (difference > 0) for d, difference in self._resolved()),
         }
+
+    def _resolved(self):
+        # D against the latch's sign wherever the latch had clearly decided
+        return [(d, difference) for d, difference in self.latch if abs(difference) >= LATCH_RESOLVED]
 
     def _trim_point(self, ideal):
         held, held_half = threshold(*zip(*self.point_held))
@@ -132,6 +142,7 @@ def parse_log(text, slice_index, vdd):
     reads = {}
     codes = {}
     points = {"held": [], "neighbour": [], "point_held": [], "point_neighbour": []}
+    latch = []
     corner_is_trim_point = False
     for line in text.splitlines():
         if not line.startswith("trace "):
@@ -145,6 +156,9 @@ def parse_log(text, slice_index, vdd):
             elif kind in points and len(values) == 2:
                 supply = TRIM_VDD if kind.startswith("point_") else vdd
                 points[kind].append((float(values[0]), _digital(values[1], supply)))
+            elif kind == "latch" and len(values) == 3:
+                supply = TRIM_VDD if values[0] == "point" else vdd
+                latch.append((_digital(values[1], supply), float(values[2])))
             elif kind == "corner" and values == ["trim_point"]:
                 corner_is_trim_point = True
             elif kind != "preset":
@@ -162,9 +176,12 @@ def parse_log(text, slice_index, vdd):
         if (len(points[where + "held"]) != HELD_TESTS or len(points[where + "neighbour"]) != NEIGHBOUR_TESTS
                 or where + "neighbour_code" not in codes):
             raise ValueError("the run did not finish its threshold probes")
+    reads_made = READS * 4 + (HELD_TESTS + NEIGHBOUR_TESTS) * (1 if corner_is_trim_point else 2)
+    if len(latch) != reads_made:
+        raise ValueError(f"the run traced the latch at {len(latch)} of its {reads_made} reads")
     return TrimResult(slice_index, [reads[bit] for bit in (3, 2, 1, 0)], codes["code"],
                       points["held"], codes["neighbour_code"], points["neighbour"],
-                      points["point_held"], codes["point_neighbour_code"], points["point_neighbour"])
+                      points["point_held"], codes["point_neighbour_code"], points["point_neighbour"], latch)
 
 
 def _digital(word, vdd):
@@ -254,7 +271,7 @@ def deck(slice_index, header, netlist, vdd, temp):
         ".ic v(xdut.xp)={xpre_p} v(xdut.xm)={xpre_m}",
         f".ic v(xdut.{plate('xsp', 'a')})={{apre_p}} v(xdut.{plate('xsm', 'a')})={{apre_m}}",
         f".ic v(xdut.{plate('xsp', 'b')})={{bpre}} v(xdut.{plate('xsm', 'b')})={{bpre}}",
-        f".save v(d) v(vinp) v(vinm) v(vcmx) v({_up(i + 1)}) v({_down(i + 1)})",
+        f".save v(d) v(xdut.lp) v(xdut.lm) v(vinp) v(vinm) v(vcmx) v({_up(i + 1)}) v({_down(i + 1)})",
         "",
         ".control",
     ]
@@ -355,6 +372,7 @@ def _search(vdd, ideal):
             name = f"r{bit}{n}"
             names.append(name)
             lines.append(f"meas tran {name} find v(d) at={edge + READ_AFTER:.6g}")
+            lines += _latch_trace("point", name, edge)
         lines.append(f"echo \"trace search {bit} " + " ".join(f"$&{n}" for n in names) + "\"")
         lines.append("let ones = " + " + ".join(f"({n} gt {vdd / 2:.6g})" for n in names))
         lines += ["if ones lt 2", f"  let k{bit} = 0", f"  alter vt{bit} dc = 0", "end"]
@@ -387,8 +405,9 @@ def _probes(vdd, ideal, start, prefix):
     for j in range(tests):
         read = start + (2 * j + 2) * 1e-9 + READ_AFTER
         kind = prefix + ("held" if j < HELD_TESTS else "neighbour")
-        lines += [f"meas tran q{j} find v(d) at={read:.6g}",
-                  f"echo \"trace {kind} $&probe $&q{j}\"",
+        lines += [f"meas tran q{j} find v(d) at={read:.6g}"]
+        lines += _latch_trace("point" if prefix else "corner", f"q{j}", read - READ_AFTER)
+        lines += [f"echo \"trace {kind} $&probe $&q{j}\"",
                   f"if q{j} gt {vdd / 2:.6g}", "  let high = probe", "  let hashigh = 1",
                   "else", "  let low = probe", "  let haslow = 1", "end",
                   "if haslow + hashigh gt 1", "  let probe = (low + high)/2", "else",
@@ -399,6 +418,13 @@ def _probes(vdd, ideal, start, prefix):
         if j < tests - 1:
             lines += ["alter vlevel dc = $&probe", "resume"]
     return lines
+
+
+def _latch_trace(where, read, edge):
+    at = f"at={edge + LATCH_AFTER:.6g}"
+    return [f"meas tran lp{read} find v(xdut.lp) {at}", f"meas tran lm{read} find v(xdut.lm) {at}",
+            f"let l{read} = lp{read} - lm{read}",
+            f"echo \"trace latch {where} $&{read} $&l{read}\""]
 
 
 def _start_probe(level, reach=FIRST_REACH):
