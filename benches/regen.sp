@@ -5,25 +5,30 @@ vq_slice regeneration time constant, with vq_bias and vq_clkgen
 * at slow, -40 C), and the fit window then moves up with it.
 * 1 Tohm on every node, since X has no DC path
 .option rshunt=1e12
+* gmin stepping finds the operating point that Newton from zero can miss
+.option noopiter
 .param vin_offset=4.5m
-.param tramp=20n tph=180n tclk=260n
-* The bias wakes with the clocks held low, as in the staircase bench.
+.param tph=0 tclk=4n
+* The run starts from the operating point with X and the bucket plates preset
+* to their converged charge, as the trim bench does, so the bias needs no
+* wake-up and the clocks run 25 periods before the fitted edge.
+.param xpre_p=0.8 xpre_m=0.8 bpre=0.8
 
 * supply and references
-vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+vvdd vdd 0 {vdd}
 vvss vss 0 0
-vrefp refp_src 0 pwl(0 0 {tramp} 0.9)
-vrefn refn_src 0 pwl(0 0 {tramp} 0.3)
+vrefp refp_src 0 0.9
+vrefn refn_src 0 0.3
 rrefp refp_src vrefp 5
 rrefn refn_src vrefn 5
 
 * ladder taps 7 and 8 of each string, held by the reference
-vuprev uprev_src 0 pwl(0 0 {tramp} 0.5625)
-vdprev dprev_src 0 pwl(0 0 {tramp} 0.6375)
+vuprev uprev_src 0 0.5625
+vdprev dprev_src 0 0.6375
 ruprev uprev_src uprev 5
 rdprev dprev_src dprev 5
-vutap utap_src 0 pwl(0 0 {tramp} 0.6)
-vdtap dtap_src 0 pwl(0 0 {tramp} 0.6)
+vutap utap_src 0 0.6
+vdtap dtap_src 0 0.6
 rutap utap_src utap 5
 rdtap dtap_src dtap 5
 
@@ -36,13 +41,13 @@ rph1 ph1_src ph1 50
 rph2 ph2_src ph2 50
 
 * input
-vinp inp_src 0 pwl(0 0 {tramp} {0.6+vin_offset/2})
-vinm inm_src 0 pwl(0 0 {tramp} {0.6-vin_offset/2})
+vinp inp_src 0 {0.6+vin_offset/2}
+vinm inm_src 0 {0.6-vin_offset/2}
 rinp inp_src vinp 25
 rinm inm_src vinm 25
 
 * trim code 8
-vthi thi 0 pwl(0 0 {tramp} {vdd})
+vthi thi 0 {vdd}
 
 xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
 xclk clk ph1 ph2 clkt_gen clkc ph1t ph1c ph2t ph2c vdd vss vq_clkgen
@@ -58,16 +63,47 @@ cclkc clkc 0 200f
 * latch output difference
 bdiff diff 0 v='abs(v(xdut.lp)-v(xdut.lm))'
 
-.control
-tran 20p 287n
+* Converter clock hold, open in the first run. The nets are the extracted
+* slice's, and the 1 ohm hold overrides the local clock gates in the second.
+vckd hold_ckd 0 0
+vckdb hold_ckdb 0 {vdd}
+rckd hold_ckd xdut.ckd 1e12
+rckdb hold_ckdb xdut.ckdb 1e12
 
+* coupling capacitors and buckets preset as in the trim bench
+.ic v(xdut.xp)={xpre_p} v(xdut.xm)={xpre_m}
+.ic v(xdut.xsp_a)=0.6 v(xdut.xsm_a)=0.6
+.ic v(xdut.xsp_b)={bpre} v(xdut.xsm_b)={bpre}
+.save v(diff) v(xdut.xlat_tail) v(vinp) v(vinm) v(vcmx) v(utap) v(dtap)
+
+.control
+* operating point, then X at VIN - TAP + VCMX on each side
+tran 10p 20p
+let xp = v(vinp)[0] - v(utap)[0] + v(vcmx)[0]
+let xm = v(vinm)[0] - v(dtap)[0] + v(vcmx)[0]
+let vcmx0 = v(vcmx)[0]
+echo "preset $&vcmx0 $&xp $&xm"
+alterparam xpre_p=$&xp
+alterparam xpre_m=$&xm
+alterparam bpre=$&vcmx0
+reset
+
+* CLK rises at 29 ns for the fitted decision
+tran 20p 31n
 * The fit itself runs in benches/regen_fit.py on the recorded difference.
-meas tran start_v find v(diff) at=285.05n
-meas tran swing_v find v(diff) at=285.45n
+meas tran start_v find v(diff) at=29.05n
+meas tran swing_v find v(diff) at=29.45n
 let start_mv = start_v*1000
 let swing_mv = swing_v*1000
 echo "start_mv = $&start_mv"
 echo "swing_mv = $&swing_mv"
 wrdata regen_diff.txt v(diff)
+wrdata regen_tail.txt v(xdut.xlat_tail)
+
+* converter clock held
+alter rckd = 1
+alter rckdb = 1
+tran 20p 31n
+wrdata regen_diff_held.txt v(diff)
 .endc
 .end

@@ -5,20 +5,31 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from visorq.fit import fit_window, read_trace, regeneration_start, regeneration_tau  # noqa: E402
+from visorq.fit import fit_window, read_trace, regeneration_start, regeneration_tau, value_at  # noqa: E402
 
-# CLK rises at 285 ns
-START = 285.0e-9
+# CLK rises at 29 ns
+START = 29.0e-9
 
 
-def main():
-    trace = Path(os.environ["SIGNOFF_DIR"]) / "regen_diff.txt"
-    times, values = read_trace(trace.read_text())
+def fit(path):
+    times, values = read_trace(path.read_text())
     when, start = regeneration_start(times, values, START)
     low, high = fit_window(start)
     kept = [(t, v) for t, v in zip(times, values) if t >= when]
     tau = regeneration_tau([t for t, _ in kept], [v for _, v in kept], low, high)
+    # balance: the difference's smallest value, where regeneration starts
+    return tau, low, start, when
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    tau, low, start, when = fit(folder / "regen_diff.txt")
+    held, _, _, _ = fit(folder / "regen_diff_held.txt")
+    tail_times, tail_values = read_trace((folder / "regen_tail.txt").read_text())
     print(f"tau_ps = {tau * 1e12:.3f}")
+    print(f"tau_held_ps = {held * 1e12:.3f}")
+    print(f"tau_change_ps = {(tau - held) * 1e12:.3f}")
+    print(f"tail_vds_mv = {value_at(tail_times, tail_values, when) * 1e3:.1f}")
     print(f"fit_low_mv = {low * 1e3:.3f}")
     print(f"regeneration_start_mv = {start * 1e3:.3f}")
 
