@@ -27,7 +27,7 @@ xgen clk ph1 ph2 clk clkc ph1t0 ph1c0 ph2t0 ph2c0 vddgen vss vq_clkgen
 * 0.2 fF/um), its two subtractors on the phase lines, the latch's regeneration switch on
 * the spine and the local clock gates with their loads.
 .subckt column_slice clkt_in clkt ph1t_in ph1t ph1c_in ph1c ph2t_in ph2t ph2c_in ph2c
-+ lckb rstb ckd ckdb vddloc vddlat ref vss
++ lckb rstb vddloc vddlat ref vss
 rclkt clkt_in clkt 5.9
 cclkt clkt 0 13.3f
 rph1t ph1t_in ph1t 5.9
@@ -40,45 +40,45 @@ rph2c ph2c_in ph2c 5.9
 cph2c ph2c 0 13.3f
 xsp ref ref ref xp ph1t ph1c ph2t ph2c vddlat vss vq_subtractor
 xsm ref ref ref xm ph1t ph1c ph2t ph2c vddlat vss vq_subtractor
-xloc clkt lckb rstb ckd ckdb vddloc vss vq_clklocal
-* latch switch gates and 15 um of local wire
+xloc clkt lckb rstb vddloc vss vq_clklocal
+* latch switch and converter clock gates, 15 um of local wire
 clck clkt 0 6f
+cconv clkt 0 2.4f
 clckb lckb 0 9f
 crstb rstb 0 5f
-cckd ckd 0 6f
 .ends
 
 * slices 0 to 13 load the lines; slice 14 at the far end holds the real latch and converter
 xcol0 clk clkt1 ph1t0 ph1t1 ph1c0 ph1c1 ph2t0 ph2t1 ph2c0 ph2c1
-+ lckb0 rstb0 ckd0 ckdb0 vddloc vddlat ref vss column_slice
++ lckb0 rstb0 vddloc vddlat ref vss column_slice
 xcol1 clkt1 clkt2 ph1t1 ph1t2 ph1c1 ph1c2 ph2t1 ph2t2 ph2c1 ph2c2
-+ lckb1 rstb1 ckd1 ckdb1 vddloc vddlat ref vss column_slice
++ lckb1 rstb1 vddloc vddlat ref vss column_slice
 xcol2 clkt2 clkt3 ph1t2 ph1t3 ph1c2 ph1c3 ph2t2 ph2t3 ph2c2 ph2c3
-+ lckb2 rstb2 ckd2 ckdb2 vddloc vddlat ref vss column_slice
++ lckb2 rstb2 vddloc vddlat ref vss column_slice
 xcol3 clkt3 clkt4 ph1t3 ph1t4 ph1c3 ph1c4 ph2t3 ph2t4 ph2c3 ph2c4
-+ lckb3 rstb3 ckd3 ckdb3 vddloc vddlat ref vss column_slice
++ lckb3 rstb3 vddloc vddlat ref vss column_slice
 xcol4 clkt4 clkt5 ph1t4 ph1t5 ph1c4 ph1c5 ph2t4 ph2t5 ph2c4 ph2c5
-+ lckb4 rstb4 ckd4 ckdb4 vddloc vddlat ref vss column_slice
++ lckb4 rstb4 vddloc vddlat ref vss column_slice
 xcol5 clkt5 clkt6 ph1t5 ph1t6 ph1c5 ph1c6 ph2t5 ph2t6 ph2c5 ph2c6
-+ lckb5 rstb5 ckd5 ckdb5 vddloc vddlat ref vss column_slice
++ lckb5 rstb5 vddloc vddlat ref vss column_slice
 xcol6 clkt6 clkt7 ph1t6 ph1t7 ph1c6 ph1c7 ph2t6 ph2t7 ph2c6 ph2c7
-+ lckb6 rstb6 ckd6 ckdb6 vddloc vddlat ref vss column_slice
++ lckb6 rstb6 vddloc vddlat ref vss column_slice
 xcol7 clkt7 clkt8 ph1t7 ph1t8 ph1c7 ph1c8 ph2t7 ph2t8 ph2c7 ph2c8
-+ lckb7 rstb7 ckd7 ckdb7 vddloc vddlat ref vss column_slice
++ lckb7 rstb7 vddloc vddlat ref vss column_slice
 xcol8 clkt8 clkt9 ph1t8 ph1t9 ph1c8 ph1c9 ph2t8 ph2t9 ph2c8 ph2c9
-+ lckb8 rstb8 ckd8 ckdb8 vddloc vddlat ref vss column_slice
++ lckb8 rstb8 vddloc vddlat ref vss column_slice
 xcol9 clkt9 clkt10 ph1t9 ph1t10 ph1c9 ph1c10 ph2t9 ph2t10 ph2c9 ph2c10
-+ lckb9 rstb9 ckd9 ckdb9 vddloc vddlat ref vss column_slice
++ lckb9 rstb9 vddloc vddlat ref vss column_slice
 xcol10 clkt10 clkt11 ph1t10 ph1t11 ph1c10 ph1c11 ph2t10 ph2t11 ph2c10 ph2c11
-+ lckb10 rstb10 ckd10 ckdb10 vddloc vddlat ref vss column_slice
++ lckb10 rstb10 vddloc vddlat ref vss column_slice
 xcol11 clkt11 clkt12 ph1t11 ph1t12 ph1c11 ph1c12 ph2t11 ph2t12 ph2c11 ph2c12
-+ lckb11 rstb11 ckd11 ckdb11 vddloc vddlat ref vss column_slice
++ lckb11 rstb11 vddloc vddlat ref vss column_slice
 xcol12 clkt12 clkt13 ph1t12 ph1t13 ph1c12 ph1c13 ph2t12 ph2t13 ph2c12 ph2c13
-+ lckb12 rstb12 ckd12 ckdb12 vddloc vddlat ref vss column_slice
++ lckb12 rstb12 vddloc vddlat ref vss column_slice
 xcol13 clkt13 clkt14 ph1t13 ph1t14 ph1c13 ph1c14 ph2t13 ph2t14 ph2c13 ph2c14
-+ lckb13 rstb13 ckd13 ckdb13 vddloc vddlat ref vss column_slice
++ lckb13 rstb13 vddloc vddlat ref vss column_slice
 xcol14 clkt14 clkt15 ph1t14 ph1t15 ph1c14 ph1c15 ph2t14 ph2t15 ph2c14 ph2c15
-+ lckb14 rstb14 ckd14 ckdb14 vddloc vddlat ref vss column_slice
++ lckb14 rstb14 vddloc vddlat ref vss column_slice
 
 ibias vddlat vbn 10u
 xmbias vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -97,7 +97,7 @@ xlat inp inm clkt15 lckb14 rstb14 vbl outp outm vddlat vss vq_latch
 * latch output wire, 2 fF a side
 cwirep outp 0 2f
 cwirem outm 0 2f
-xc2c outp outm ckd14 ckdb14 vbn d vddc2c vss vq_c2c
+xc2c outp outm clkt15 d vddc2c vss vq_c2c
 cd d 0 20f
 
 .tran 1p 13.2n
@@ -111,9 +111,9 @@ cd d 0 20f
 .meas tran clk_to_lckb_ps param='t_lckb*1e12'
 
 * clock order: the converter fires after the latch starts and precharges after tracking starts
-.meas tran t_fire trig v(clk) val={vdd/2} rise=1 td=6n targ v(ckd14) val={vdd/2} rise=1 td=6n
+.meas tran t_fire trig v(clk) val={vdd/2} rise=1 td=6n targ v(clkt15) val={vdd/2} rise=1 td=6n
 .meas tran fire_ps param='t_fire*1e12'
-.meas tran t_close trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(ckd14) val={vdd/2} fall=1 td=6.5n
+.meas tran t_close trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(clkt15) val={vdd/2} fall=1 td=6.5n
 .meas tran close_ps param='t_close*1e12'
 .meas tran t_track trig v(clk) val={vdd/2} fall=1 td=6.5n targ v(lckb14) val={vdd/2} rise=1 td=6.5n
 .meas tran track_start_ps param='t_track*1e12'
@@ -139,15 +139,18 @@ cd d 0 20f
 .meas tran c2c_edge_mismatch_ps param='abs(t_cr-t_cf)*1e12'
 
 * latch difference when the converter decides: XP (D rising) or XM (D falling) at half supply
-.meas tran trip_rise find par('v(outp)-v(outm)') when v(xc2c.xp)={vdd/2} fall=1 td=7.9n
-.meas tran trip_fall find par('v(outp)-v(outm)') when v(xc2c.xm)={vdd/2} fall=1 td=8.9n
+.meas tran trip_rise find par('v(outp)-v(outm)') when v(xc2c.p)={vdd/2} fall=1 td=7.9n
+.meas tran trip_fall find par('v(outp)-v(outm)') when v(xc2c.q)={vdd/2} fall=1 td=8.9n
 .meas tran trip_rise_mv param='trip_rise*1e3'
 .meas tran trip_fall_mv param='trip_fall*1e3'
 .meas tran trip_offset_mv param='(trip_rise+trip_fall)/2*1e3'
 
 * converter current with D held, between its precharge and its firing
-.meas tran i_static avg i(vc2c) from=10.88n to=11.08n
+* the converter fires 20 ps after CLK and D settles late in CLK high, so the static figure is the last 20 ps of it
+.meas tran i_static avg i(vc2c) from=10.48n to=10.5n
+.meas tran i_held avg i(vc2c) from=10.7n to=10.98n
 .meas tran c2c_static_ua param='abs(i_static)*1e6'
+.meas tran c2c_held_ua param='abs(i_held)*1e6'
 
 * latch swing late in regeneration
 .meas tran swing_hi find par('v(outp)-v(outm)') at=8.45n

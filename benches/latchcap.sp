@@ -10,19 +10,17 @@ xmbl vbl vbl 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd
 ibn vdd vbn 10u
 xmbn vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* regeneration state: LCK high, tracking and reset off, converter transparent
+* regeneration state: LCK high, tracking and reset off, converter fired
 vlck lck 0 {vdd}
 vlckb lckb 0 0
 vrstb rstb 0 {vdd}
-vckd ckd 0 {vdd}
-vckdb ckdb 0 0
 
 * inputs at the preamplifier's output level
 vinp inp 0 {vdd-0.1}
 vinm inm 0 {vdd-0.1}
 
 xlatch inp inm lck lckb rstb vbl outp outm vdd 0 vq_latch
-xc2c outp outm ckd ckdb vbn d vdd 0 vq_c2c
+xc2c outp outm lck d vdd 0 vq_c2c
 cd d 0 20f
 
 * differential test current

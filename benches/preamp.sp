@@ -1,6 +1,7 @@
-vq_preamp and vq_trimdac in place: gain, output time constant, load drop, trim step and range
+vq_preamp and vq_trimdac in place: gain, output time constant, load drop, trim step, range and recovery
 * The block sits on vq_bias with the latch held in track as its load. The
-* equaliser is off (RSTB high); the reset pulse only clears the outputs.
+* equaliser is off (EQB high) except in the recovery transient, where EQB
+* follows LCKB as in the slice: low while CLK is high, 60 ps after each edge.
 
 * supply, with the cells' grounds split to read their currents
 vvdd vdd 0 {vdd}
@@ -18,7 +19,13 @@ xbias vrefp vrefn vbn vbpa vbl vbt vcmx vdd vss vq_bias
 cvbpa vbpa 0 0.5p
 
 * differential input about VCMX through 100 ohm
-vid id 0 dc 0 ac 1
+* The transient holds X at its ideal value for an opposite full-scale input
+* at slice 14, alpha (-0.6 V - 525 mV), then steps it 250 ps after a CLK edge
+* to 0.5 LSB past the threshold, alpha 37.5 mV. The next edge samples 750 ps
+* after the step.
+.param alpha=0.975
+.param x_hold={alpha*(-0.6-0.525)} x_step={alpha*0.0375}
+vid id 0 dc 0 ac 1 pwl(0 {x_hold} 5n {x_hold} 5.03n {x_step})
 bip inp_src 0 v=v(vcmx)+v(id)/2
 bim inm_src 0 v=v(vcmx)-v(id)/2
 rinp inp_src inp 100
@@ -30,20 +37,23 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 {vdd}
 
-xpre inp inm outp outm vbn vbpa rstb vdd pre_ss vq_preamp
+xpre inp inm outp outm vbn vbpa eqb vdd pre_ss vq_preamp
 xtrim t0 t1 t2 t3 outp outm vbt vdd trim_ss vq_trimdac
-* wire estimate on each output, as in the slice
-cwirep outp 0 2f
-cwirem outm 0 2f
+* wire on the outputs as the drawn slice's extraction gives it: PP and PM
+* to everything but each other, and between them
+cwirep outp 0 15.6f
+cwirem outm 0 12.7f
+cwirepm outp outm 4.9f
 
 * latch held in track
 vlck lck 0 0
 vlckb lckb 0 {vdd}
 vrstb rstb 0 {vdd}
+veqb eqb 0 pulse({vdd} 0 0.81n 40p 40p 460p 1n)
 xlat outp outm lck lckb rstb vbl lp lm vdd vss vq_latch
 
 .control
-save v(outp) v(outm) v(vbpa) v(vdd) i(vpreamp_ss) i(vtrim_ss) i(vvdd)
+save v(outp) v(outm) v(vbpa) v(vdd) i(vpreamp_ss) i(vtrim_ss) i(vvdd) v(eqb)
 foreach temperature -40 105
   option temp=$temperature
   op
@@ -105,7 +115,21 @@ foreach temperature -40 105
   let h3 = hdiff[0] / sqrt(2)
   meas ac f3db when hdiff=$&h3 fall=1
   let tau_ps = 1e12 / (2 * pi * f3db)
+  set tau_ps_v = "$&tau_ps"
+
+  * recovery at the sampling edge after an opposite full-scale hold
+  let x_step = 0.975 * 37.5m
+  alter vid dc = $&x_step
+  op
+  let settled = v(outp) - v(outm)
+  let settled_mv = settled * 1000
+  set settled_mv_v = "$&settled_mv"
   alter vid dc = 0
+  tran 2p 5.8n 4n
+  let vdiff_tran = v(outp) - v(outm)
+  meas tran edge_diff find vdiff_tran at=5.75n
+  let edge_mv = edge_diff * 1000
+  let recovery = edge_mv / $settled_mv_v
 
   echo "temp = $temperature"
   echo "gain = $gain_v"
@@ -116,7 +140,10 @@ foreach temperature -40 105
   echo "range_hi_mv = $range_hi_mv_v"
   echo "preamp_ua = $preamp_ua_v"
   echo "trimdac_ua = $trimdac_ua_v"
-  echo "tau_ps = $&tau_ps"
+  echo "tau_ps = $tau_ps_v"
+  echo "settled_mv = $settled_mv_v"
+  echo "edge_mv = $&edge_mv"
+  echo "recovery = $&recovery"
 end
 .endc
 

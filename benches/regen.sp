@@ -63,18 +63,18 @@ cclkc clkc 0 200f
 * latch output difference
 bdiff diff 0 v='abs(v(xdut.lp)-v(xdut.lm))'
 
-* Converter clock hold, open in the first run. The nets are the extracted
-* slice's, and the 1 ohm hold overrides the local clock gates in the second.
-vckd hold_ckd 0 0
-vckdb hold_ckdb 0 {vdd}
-rckd hold_ckd xdut.ckd 1e12
-rckdb hold_ckdb xdut.ckdb 1e12
+* Converter held, open in the first run. The converter fires from CLKT with
+* the latch, so the second run holds its tail at VDD through 1 ohm instead:
+* its inputs then stay off as while tracking and it never fires. The net is
+* the extracted slice's.
+vhold hold_t 0 {vdd}
+rhold hold_t xdut.xc2c_t 1e12
 
 * coupling capacitors and buckets preset as in the trim bench
 .ic v(xdut.xp)={xpre_p} v(xdut.xm)={xpre_m}
 .ic v(xdut.xsp_a)=0.6 v(xdut.xsm_a)=0.6
 .ic v(xdut.xsp_b)={bpre} v(xdut.xsm_b)={bpre}
-.save v(diff) v(xdut.xlat_tail) v(vinp) v(vinm) v(vcmx) v(utap) v(dtap)
+.save v(diff) v(xdut.xlat_tail) v(xdut.xc2c_t) v(vinp) v(vinm) v(vcmx) v(utap) v(dtap)
 
 .control
 * operating point, then X at VIN - TAP + VCMX on each side
@@ -99,11 +99,12 @@ echo "start_mv = $&start_mv"
 echo "swing_mv = $&swing_mv"
 wrdata regen_diff.txt v(diff)
 wrdata regen_tail.txt v(xdut.xlat_tail)
+wrdata regen_converter.txt v(xdut.xc2c_t)
 
-* converter clock held
-alter rckd = 1
-alter rckdb = 1
+* converter held
+alter rhold = 1
 tran 20p 31n
 wrdata regen_diff_held.txt v(diff)
+wrdata regen_converter_held.txt v(xdut.xc2c_t)
 .endc
 .end

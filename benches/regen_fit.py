@@ -21,10 +21,25 @@ def fit(path):
     return tau, low, start, when
 
 
+def lowest_after(path):
+    times, values = read_trace(path.read_text())
+    kept = [v for t, v in zip(times, values) if t >= START]
+    if not kept:
+        raise ValueError(f"{path.name} ends before the clock edge")
+    return min(kept)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     tau, low, start, when = fit(folder / "regen_diff.txt")
     held, _, _, _ = fit(folder / "regen_diff_held.txt")
+
+    # the converter's tail falls when it fires, and stays up while held
+    fired = lowest_after(folder / "regen_converter.txt")
+    still = lowest_after(folder / "regen_converter_held.txt")
+    if not (fired < 0.2 and still > 0.8):
+        sys.exit(f"regen: converter tail low at {fired:.3f} V clocked and {still:.3f} V held; "
+                 "the hold did not reach the converter")
     tail_times, tail_values = read_trace((folder / "regen_tail.txt").read_text())
     print(f"tau_ps = {tau * 1e12:.3f}")
     print(f"tau_held_ps = {held * 1e12:.3f}")

@@ -37,6 +37,28 @@ Latch margin for the wire estimates
 Regeneration starts after the clock edge, from a dip
    At slow, 105 C the latch output difference fell from 46 mV at the CLK edge to 4.3 mV 240 ps later before it grew, because the tail is switched over from the tracking pair while the clock edge crosses the slice. The fit took its window from the difference at a fixed 50 ps after the edge (twice 15 mV) and so started inside the transition. The fit now starts from the smallest difference after the edge (visorq.fit.regeneration_start), at twice that level or 10 mV.
 
+Tail in triode at balance on the drawn slice
+   The regen bench on the extracted slice reads 52.4 / 65.0 ps at slow, 47.4 / 54.6 ps at tt and 48.3 / 48.0 ps at fast (-40 / 105 C), and prints the tail's Vds where regeneration starts: 91 mV at slow, about 205 mV at tt and 290 to 300 mV at fast. The headroom sum at ss, 1.08 V, taken from a scratch deck of the latch alone at balance (schematic devices, rppd loads at the corner, 6.8 fF to ground, 2.6 fF between the outputs and 1.5 fF of converter a side, as extracted), with VBL swept so that the outputs sit at VDD - 0.35 V:
+
+   ========================================  ======  ============  ========  ==============  ===========  ==========
+   Stack                                     Temp    VDD - I R/2   Vgs pair  Vds clock sw.   Left, tail   Vdsat tail
+   ========================================  ======  ============  ========  ==============  ===========  ==========
+   3u pair, 8u switches, 28 x 2u/0.5u tail   105 C   0.730         0.656     0.022           0.052        0.21
+   same                                      -40 C   0.732         0.711     0.016           0.005        (VBL at the rail)
+   8u pair, 12u switches, 28 x 4u/0.3u tail  105 C   0.733         0.548     0.018           0.167        0.151
+   same                                      -40 C   0.730         0.616     0.013           0.101        0.104
+   10u pair, 12u switches, 28 x 4u/0.3u      105 C   0.726         0.528     0.020           0.179        0.151
+   same                                      -40 C   0.733         0.597     0.014           0.122        0.103
+   ========================================  ======  ============  ========  ==============  ===========  ==========
+
+   The clock switch takes only 15 to 20 mV, so taking it out of the pair's path gains little. The cross pair's Vgs is the term that matters, and only width lowers it, while the tail's Vdsat stays near 0.10 V (-40 C) and 0.15 V (105 C) even at twice the width and 0.3 um. The swing loop's real reference also sits 0.78 to 0.81 V below VDD, not 0.70 V, which takes another 40 mV. Three attempts, none kept:
+
+   * A replica of the balanced state (two 3.5 kohm units in series and a quarter-size diode-connected cross device above a quarter clock switch and tail), with two NMOS followers that shift the replica and reference levels into the PMOS-input amplifier's range, since without them the amplifier starved and the latch swing fell to 52 mV. The loop is then nearly railed at slow (8.3 dB of gain), and the extracted slice gave 60.6 / 62.9 ps at slow, against 52.2 / 65.0 ps.
+   * A 10u cross pair, 12u switches and a 28 x 4u/0.3u tail meet the headroom sum by 20 to 30 mV, but each output gains about 15 fF, tracking no longer clears the last decision (63 mV left at the edge at slow, 105 C) and the fit read 93 ps (schematic slice with the extracted wire as estimates).
+   * PMOS bleed sources that lift the outputs' common mode gave 69.5 ps at slow, 105 C in the latch deck, because at balance they sit in triode and add their drains to both outputs.
+
+   The same deck gives 23.4 / 30.9 ps at slow with no wire on the outputs and 33.8 / 44.8 ps with 4 fF a side, 0.5 fF between and 1 fF of converter, against 46.8 / 62.3 ps with the extracted wire. The wire is the larger lever, at about 3 ps a femtofarad, and the headroom sum holds only with a wider pair whose own capacitance costs more than it gains. The row stays pending.
+
 Subtractor
 ----------
 
@@ -103,6 +125,17 @@ Triode loads saturate on the pulled-down side
 Trim step uneven with equal switches
    With equal 0.3u switches the 8-unit bit's node sat lower, so its units lost current (13.1 mV for the middle step against 15.1 mV for the others). The switch widths now scale with the bit current.
 
+Recovery after an opposite full scale on the drawn slice
+   On the extracted slice the delay bench never switched D: the preamplifier outputs carry 20 to 22 fF of wire each, 8.1 fF of it between PP and PM (2.3 fF in the preamplifier's crossed output buses, 1.0 fF in the trim DAC cell, 0.8 fF in the latch's input bars and about 4.9 fF where the trim DAC's output risers ran 0.9 um apart for 33 um). With that wire the output time constant at slow is about 690 ps, and in a scratch deck the clamped output (-0.72 V during the hold) was still at -333 mV 750 ps after the step. The preamp bench now holds the wire as extracted (15.6 and 12.7 fF to the rest, 4.9 fF between) and prints the recovery: the output at the sampling edge, 750 ps after the opposite full-scale step with X at its ideal value, as a fraction of its settled value.
+
+   * An output equaliser alone (two 0.5u/0.13u PMOS halves across the outputs, gate on LCKB, on while the latch regenerates, in place of the reset pull-ups and the diode clamps) gave 0.40 / 0.39 at slow (-40 / 105 C), because the 440 ps between LCKB rising and the next edge is less than one time constant.
+   * A 4u/0.2u input pair without a change to the gain loop raised the gain (4.14 at slow, -40 C), not the speed, because the loop holds the load's resistance at a multiple of the constant-gm resistor. With the loop's resistor cut from 4.83 to 3.67 units, the load follows the gm gained, and the time constant falls from 687 to 550 ps at slow, -40 C.
+   * Narrower loads (0.6u, 0.4u/0.2u, 0.3u/0.3u with the loop's replicas to match) gained only 301 to 276 ps on the schematic, and 0.3u/0.3u put VBPA at 26 mV at slow, -40 C.
+   * A cascode with the trim currents injected at its sources took the trim DAC's capacitance off the output (272 ps against 301 ps), but its source nodes kept the overload and the recovery went negative.
+   * The trim DAC's OUTP riser now comes down 4.3 um from OUTM's, which takes the wire between the outputs from 8.1 to 4.9 fF.
+
+   The landed cut has the equaliser on LCKB, the 4u pair and the loop at 3.67 units: recovery 0.52 / 0.59 at slow, 0.60 to 0.69 at tt and 0.63 to 0.72 at fast, gain 3.12 to 3.98, and the delay bench at slow switches D in every case (646 to 659 ps at -40 C, 590 to 603 ps at 105 C). The output time constant is 374 to 550 ps against 150 ps. At a gain of 3 to 4 it needs about 10 fF an output at the present tail current, and the preamplifier's devices and the latch input alone are about 8.5 fF, so the trim DAC (about 6.4 fF a side, most of it the return pair and the switch drains), its 29 um output buses and most of the slice wire would have to leave that node. The wider pair lowers alpha by 0.004 at slow and 0.011 at fast, 105 C, and raises gm, so the trim step falls (7.8 mV in the trimrange bench at slow, range 58.5 mV).
+
 Clocks and converter
 --------------------
 
@@ -156,6 +189,21 @@ Staircase at slow
 
 Preamplifier overload at slow, -40 C
    In the delay bench at slow, -40 C slice 14 never switched in the rising case: after the -0.6 V hold its X was +35.6 mV at the sampling edge, as it should be, but the preamplifier's output was still -126 mV. The triode loads sit close to saturation at slow, -40 C (0.21 V of gate overdrive against 0.14 V across the load), so a load gives only about 10 % above its working current. During the hold the whole tail current runs through one side, that load saturates, and its output falls to the tail node (0.16 to 0.33 V against about 0.94 V at balance). After the step the output climbs only at the load's spare current into about 16 fF, about 0.8 V/ns. The RSTB equaliser barely conducts at slow, because the reset pulse reaches only about 0.28 V for about 80 ps there, which is why a 2u equaliser changed nothing. Two PMOS diodes across the outputs, off at balance, now limit the hold's output swing from about 1.0 V to 0.66 V: tt, -40 C then gives 275.1 ps, and slice 14 at slow, -40 C reaches -47.7 mV at the latch input, still the wrong sign. Narrower loads (0.3u) recovered faster but railed the gain loop at slow, 105 C; 0.6u loads pushed the replica drop at fast out of its window; PMOS diodes from each output to VDD conducted at fast, 105 C. The PMOS equaliser then gave way to two 0.5u/0.13u reset pull-ups, one from VDD to each output with its gate on RSTB. Their source sits at VDD, so even the shallow pulse at slow gives them about 0.8 V of gate drive, and they lift the collapsed output from 0.66 V to about 0.87 V; after the pulse the pair's own current pulls both outputs to balance, which is fast. Slice 14 rising at slow, -40 C then switches, with +4.1 mV at the latch input and 440.7 ps (delay bench). The margin is small, because the pull-ups let go about 170 ps before the latch closes while the outputs settle with 250 to 300 ps. Wider pull-ups (two 1u, two 0.75u, or 0.5u beside a 1u equaliser) made the whole macro's operating point at slow, -40 C fall back to ngspice's transient operating point, which voids the run; the operating point with the slices in overload at that corner is marginal, so every change to a slice cell is checked for it there. A slice bench reads the preamplifier from build/vq_slice.spice, which carries its own copy, so a cell's netlist alone is not enough: `make netlists` rebuilds both.
+
+PMOS-input restorer cannot see the latch swing at slow
+   A converter of a PMOS-input cross-coupled restorer driven by the latch outputs, into a latch transparent while CLK is high, was built in a one-slice scratch deck to remove the local CKDB/CKD pair and the clocked stage's energy. At ss, -40 C a 1u/0.13u PMOS carries 19.8 uA at 0.75 V of gate drive and 1.2 uA at 0.55 V, so its threshold is about 0.6 V against the latch's 0.70 to 0.75 V swing. With plain NMOS cross pull-downs the restorer never flipped on a slow ramp at slow. With NMOS pull-downs in series, gated by the same latch outputs, it flipped at about 0.5 V of latch difference and reached mid-rail 370 to 380 ps after CLK, so D fell 570 to 616 ps after CLK and two of five decisions were missed. Not kept. A converter at slow needs more than the swing as gate drive, or an NMOS differential input.
+
+Converter fired from the regeneration spine
+   The review found that the converter set the delay at slow: 183 ps from CLK to its clock through the local CKDB/CKD pair and 275 ps in the converter (clock bench, 458 ps from CLK to D). Clocking the landed sense amplifier straight from CLKT left D at 0.45 and 0.57 V at slow, -40 C. It fired on about 7 mV of latch difference, its input pair went into triode at once, and its two internal nodes fell together into the band where neither device of its NMOS and PMOS cross pairs conducts, because Vtn + |Vtp| is 1.10 to 1.15 V there against a 1.08 V supply. The same run explained the held D at 1.122 V: the precharge of the node on MPD's gate coupled about 42 mV onto D through its overlap, and the 0.15u/0.5u keeper took about 1 ns to bring it back.
+
+   The converter now fires from CLKT itself (22 ps after CLK at slow) and the local CKDB/CKD pair is gone. Its front end has no cross device in the discharge path: the input pair (1u/0.13u on the latch outputs, 1u tail switch on CLKT, 0.5u precharge) lets only the side with the higher latch output fall to VSS, a 1u PMOS cross pair restores the losing node once the winner is below VDD - |Vtp|, and the two nodes drive a 2.5u PMOS that sets D and, through a skewed inverter, a 3u NMOS that clears it. The keeper's pull-up and pull-down stacks are cut by the node that drives D the other way, so a 1u keeper never fights the drivers, and the overshoot of held D falls to about 20 mV. The clock bench gives 327 / 335 ps from CLK to D at slow (rise / fall) against 458 / 456 ps, 235 / 231 ps at tt, and no decision where D disagrees with the latch. The local clock block falls from 997 to 600 uW at slow and 790 uW at tt for fifteen slices. The converter draws 0.94 mW at tt for fifteen with D toggling every cycle, against 0.85 mW budgeted, and its gate list accounts for about 0.54 mW of that. The rest is not traced.
+
+   Drawn into the slice, the converter's inputs face the latch's output pads and run on Metal2 without vias (0.50 / 0.43 fF of wire, against 2.08 / 2.32 fF before). On the extracted slice the delay bench at slow gives 364 ps at -40 C and 353 ps at 105 C (row 400 ps). These stay open:
+
+   * Its kick on the latch. The regen bench gives 1.2 / 2.0 ps more with the converter clocked than held at slow, 3.6 / 4.0 ps at tt and 5.1 / 3.3 ps at fast (-40 / 105 C), against 1 ps. A 0.5u tail switch moved the figures by under 0.7 ps, so the kick is not the tail's fall rate. The early fire puts the converter's channel charge and the winner's drain swing into the fit window, as the review's finding R3 expected.
+   * The trim bench at slow, slice 14, 20 samples, before the latch was redrawn, counted 5 reads in 679 where D disagreed with a latch decided by 100 mV. In those the converter started on what the latch outputs still held from the previous cycle, the latch then decided late the other way, and D was left half swung when CLKT fell.
+   * At fast, 105 C the losing input still conducts against the restoring PMOS, because the latch's low output is about 0.51 V there: 24 uA a converter until CLKT falls. A 1u series device on each side cut by the other node removed the path but slowed D at fast from 202 / 264 to 269 / 324 ps and was not kept.
+   * D's edges differ by 58 ps at fast (240 / 178 ps) against 15 ps.
 
 Ladder and refresh
 ------------------
@@ -223,6 +271,9 @@ Regeneration on the extracted slice
 
    All three changes are kept, because a kick on one input is an offset that follows the clock edge, and the wider bus pitch moved no figure the wrong way. The row stays pending. Shorter outputs (two rows of tail units to halve the latch's width, a symmetric cross-pair gate run) belong to the latch's redesign.
 
+Latch outputs redrawn for less wire
+   The probe under "Tail in triode at balance on the drawn slice" showed that the wire on the latch outputs costs more than the tail. The latch was redrawn with the same devices: both pairs common-centroid (A B B A, mirrored, so that facing contact columns carry the same net), one via a terminal on the pair devices in place of the generator's Metal2 over every contact column, the OUTP bus on Metal3 over OUTM on Metal1, and the reset switch and the OUTM load moved left so that no OUTM wire runs beside an OUTP riser. The extracted outputs went from 9.42 / 8.96 fF of wire (lp / lm) to 6.44 / 6.77 fF, and from 2.64 to 1.41 fF between them. About 1.1 to 1.5 fF a side of the rest sits in the converter's input wiring and about 1 fF in the slice route to it. The regen bench on the extracted slice then gives 38.2 / 46.7 ps at slow, 34.0 / 39.1 ps at tt and 39.4 / 41.7 ps at fast (-40 / 105 C), against 48.9 / 59.5, 47.9 / 50.4 and 52.2 / 53.2 ps with the same preamplifier before, about 3 ps a femtofarad. Moving OUTP's route away from the converter's clock riser unbalanced that riser's coupling (0.31 against 0.53 fF) and made the clocked fit 6.5 ps slower than the held one at slow, -40 C, so that route stays where it was.
+
 Simulation time
 ---------------
 
@@ -250,3 +301,6 @@ Extracted slice in the array benches
    The staircase's miss at slow is the refresh memory. With the inner nets saved in a staircase run at slow on the extracted slice (before the column reorder), X on slices 8 to 10 leads the fixed point k (VIN - TAP) by a steady +52 to +54 mV from step 8 on, so at step 9 slice 9's X reads +13 to +14 mV where VIN - TAP is -27 to -36 mV. From that run, k is about 0.85 at slow (0.925 at tt, from X against VIN - TAP during the rest before the steps), alpha about 0.92 (X moves 68.7 mV for a 75 mV step), and a refresh removes only about 0.11 of the lead, so the memory is about 0.6 of a step (the schematic's switch bench gives 0.16). The preamplifier is still climbing out of the earlier steps (-34 mV at the edge before, -6.6 mV at the deciding one), and each rising CLK edge kicks PM down about 24 mV and PP about 5 mV (PM has 0.78 fF to LCKB and 0.31 fF to the latch's tracking node, PP neither), which tips slice 9 over. Slices 8 and 10 have the same wrong-signed X and read right only because their preamplifiers lag past the read. A static offset is ruled out (the fixed point's intercept is +2.2 mV). One more attempt on it:
 
    * Wider tap and input switches in the subtractor (NMOS 12u/0.3u as three fingers, PMOS 4.2u/0.2u), schematic and layout, DRC and LVS clean: k at rest stayed at about 0.82, the refresh's share rose only to 0.12, plate A grew from 16.3 to 18.7 fF, and the staircase read 13 of 16 at slow (steps 8 to 10 one high) and 16 of 16 at tt with 10.17 mW. Not kept. The next levers are plate B's drawn parasitic (about 7.5 fF: 2.3 to X, 2.3 to VSS, 1.4 to A, 0.7 to VCMX), the X and VCMX switches' speed at slow, and the kick's imbalance between PM and PP.
+
+Regeneration bench from the operating point
+   The regen bench woke the bias from a supply ramp with the clocks held low and fitted the decision at 285 ns, about 1.5 minutes of one core a run. It now starts from the operating point with X and the bucket plates preset to their converged charge, as the trim bench does, and fits the 26th clock edge at 29 ns. At every corner and both temperatures the time constant moved by at most 0.2 ps (slow 52.36 / 64.95 ps against 52.18 / 65.04 ps). The saved time pays for a second transient with the converter held (its tail tied to VDD through 1 ohm, since it now fires from the latch's own clock), which gives the time constant without the converter's kick, and both runs take about 55 s of one core. The bench fails when the converter's tail does not fall in the first run or does not stay up in the second, so a hold that misses its net cannot pass.

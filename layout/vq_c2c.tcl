@@ -1,59 +1,69 @@
 # vq_c2c layout: clocked converter from the latch outputs to a full-swing D
 
-# Pad centres in the cell's own um (cell box 17.27 x 11.71)
-#   INP   0.50  5.41     INM   1.52  5.89     CKD   0.50  6.85
-#   CKDB  0.50 10.23     VBN   0.50  1.60     D    16.77  5.41
-#   VDD  16.27 11.31     VSS  16.27  0.40     (rails span the full width)
-# CKDB and VBN drive no device in this netlist; their pads stand alone
+# Pad centres in the cell's own um (cell box WIDTH x HEIGHT, see the log)
+#   INP and INM just above the gates of MIP and MIM, 1.8 um apart in
+#   height like the latch's outputs
+#   CLKT on the left edge below them, D on the right edge
+#   VDD and VSS near the right end of the rails, which span the full width
 
 # Device sizes (schematic vq_c2c); nf is the finger count drawn
 set MIP_w 1.0;   set MIP_l 0.13;   set MIP_nf 1
 set MIM_w 1.0;   set MIM_l 0.13;   set MIM_nf 1
-set MT_w 2.0;    set MT_l 0.13;    set MT_nf 1
-set MNXP_w 1.2;  set MNXP_l 0.13;  set MNXP_nf 1
-set MNXM_w 1.2;  set MNXM_l 0.13;  set MNXM_nf 1
-set MPXP_w 0.5;  set MPXP_l 0.13;  set MPXP_nf 1
-set MPXM_w 0.5;  set MPXM_l 0.13;  set MPXM_nf 1
-set MPRXP_w 0.4; set MPRXP_l 0.13; set MPRXP_nf 1
-set MPRXM_w 0.4; set MPRXM_l 0.13; set MPRXM_nf 1
-set MPRP_w 0.3;  set MPRP_l 0.13;  set MPRP_nf 1
-set MPRQ_w 0.3;  set MPRQ_l 0.13;  set MPRQ_nf 1
+set MT_w 1.0;    set MT_l 0.13;    set MT_nf 1
+set MPRP_w 0.5;  set MPRP_l 0.13;  set MPRP_nf 1
+set MPRQ_w 0.5;  set MPRQ_l 0.13;  set MPRQ_nf 1
+set MPXP_w 1.0;  set MPXP_l 0.13;  set MPXP_nf 1
+set MPXM_w 1.0;  set MPXM_l 0.13;  set MPXM_nf 1
 set MPD_w 2.5;   set MPD_l 0.13;   set MPD_nf 2
-set MNI_w 0.4;   set MNI_l 0.13;   set MNI_nf 1
-set MPI_w 1.7;   set MPI_l 0.13;   set MPI_nf 1
-set MND_w 2.0;   set MND_l 0.13;   set MND_nf 1
+set MPI_w 2.0;   set MPI_l 0.13;   set MPI_nf 2
+set MNI_w 0.3;   set MNI_l 0.13;   set MNI_nf 1
+set MPQL_w 0.5;  set MPQL_l 0.13;  set MPQL_nf 1
+set MND_w 3.0;   set MND_l 0.13;   set MND_nf 2
 set MNKD_w 0.3;  set MNKD_l 0.13;  set MNKD_nf 1
 set MPKD_w 0.6;  set MPKD_l 0.13;  set MPKD_nf 1
-set MNKF_w 0.15; set MNKF_l 0.5;   set MNKF_nf 1
-set MPKF_w 0.15; set MPKF_l 0.5;   set MPKF_nf 1
+set MPKF_w 1.0;  set MPKF_l 0.13;  set MPKF_nf 1
+set MPKE_w 1.0;  set MPKE_l 0.13;  set MPKE_nf 1
+set MNKF_w 0.5;  set MNKF_l 0.13;  set MNKF_nf 1
+set MNKE_w 0.5;  set MNKE_l 0.13;  set MNKE_nf 1
 
 # Netlist: drain gate source
 array set terminals {
-    MIP {P INP TAIL}     MIM {Q INM TAIL}     MT {TAIL CKD VSS}
-    MNXP {XP XM P}       MNXM {XM XP Q}
-    MPXP {XP XM VDD}     MPXM {XM XP VDD}
-    MPRXP {XP CKD VDD}   MPRXM {XM CKD VDD}   MPRP {P CKD VDD}   MPRQ {Q CKD VDD}
-    MPD {D XP VDD}       MNI {XMB XM VSS}     MPI {XMB XM VDD}   MND {D XMB VSS}
-    MNKD {DK D VSS}      MPKD {DK D VDD}      MNKF {D DK VSS}    MPKF {D DK VDD}
+    MIP {P INP T}             MIM {Q INM T}       MT {T CLKT VSS}
+    MPRP {P CLKT VDD}         MPRQ {Q CLKT VDD}
+    MPXP {P Q VDD}            MPXM {Q P VDD}
+    MPD {D P VDD}             MPI {QB Q VDD}      MNI {QB Q VSS}
+    MPQL {VDD Q VDD}          MND {D QB VSS}
+    MNKD {DK D VSS}           MPKD {DK D VDD}
+    MPKF {D DK KP}            MPKE {KP QB VDD}
+    MNKF {D DK KN}            MNKE {KN P VSS}
 }
 
 # Floor plan: columns of {nmos pmos} ("-" for none) or {| NET} for a riser.
-# Where a column's two gates differ, the nmos gate's track lies at least two below the pmos one.
+# Every column's two devices share their gate net. The clock rises past the
+# tail switch, clear of the input gates.
 set columns {
-    {MIP MPRP} {| P} {MT MPRXP} {MIM MPRQ} {| Q} {MNXP MPXP} {| XP} {MNXM MPXM} {| XM}
-    {- MPRXM} {MNI MPI} {| XMB} {MND MPD} {MNKD MPKD} {| DK} {MNKF MPKF} {| D}
+    {MIM -} {MIP -} {MT MPRP} {| CLKT} {- MPRQ} {| P} {MNKE MPXM} {- MPD} {| Q}
+    {MNI MPXP} {- MPI} {- MPQL} {| QB} {MND MPKE} {MNKF MPKF} {MNKD MPKD} {| DK} {| D}
 }
 # track of each net in the channels below, between and above the rows
 array set tracks {
-    bottom {P 0 TAIL 1 Q 2 XP 1 XM 0 XMB 1 D 0 DK 1}
-    middle {INP 0 INM 1 CKD 3 XP 2 XM 1 XMB 0 D 0 DK 1}
-    top    {P 0 Q 0 XP 1 XM 0 XMB 1 D 0 DK 1}
+    bottom {P 0 T 1 CLKT 2 Q 3 KN 1 QB 2 D 0 DK 1}
+    middle {CLKT 0 P 0 Q 1 QB 2 DK 0 D 1}
+    top    {P 0 Q 1 D 2 QB 0 KP 1 DK 0}
 }
 # pads on track ends: name, order, channel, x
-set pads {INP 1 middle 0.5  INM 2 middle 1.52  CKD 3 middle 0.5}
+set pads {CLKT 3 bottom 0.3}
+# Input pads (ports 1 and 2) stand just clear of their device's drain and
+# source Metal2. MIP stands higher than the row, as high above MIM as the
+# latch's OUTP above OUTM, so that neither input needs a stub up to its pad;
+# its drain and source reach down further instead.
+set inputs {INP 0.3 INM 0.3}
+set lift(MIP) 1.8
+# MIP is mirrored so that the two tails meet and P stays away from INM
+set mirrored(MIP) 1
 
 set cell vq_c2c
-set left_margin 2.2
+set left_margin 0.7
 set riser_gap 0.64
 set device_gap 0.3
 set track_pitch 0.48
@@ -84,7 +94,6 @@ proc narrow_via {x y} {
 proc device {name kind} {
     global cell
     set contacts [expr {$kind eq "sg13_lv_nmos" ? "topc 1 botc 0" : "topc 0 botc 1"}]
-    if {[tiny $name]} { set contacts "topc 0 botc 0" }
     if {[narrow $name]} { lappend contacts viasrc 0 viadrn 0 }
     box 0 0 0 0
     magic::gencell sg13g2::$kind $name w [expr {[set ::${name}_w] / [set ::${name}_nf]}] \
@@ -102,28 +111,6 @@ proc narrow {name} {
 }
 set offset 0.4
 
-# Under 0.3 um the generator's gate contact overlaps the drain and source
-# Metal1, so the gate poly is drawn out by hand to a contact of its own.
-proc tiny {name} {
-    return [expr {[set ::${name}_w] / [set ::${name}_nf] < 0.3}]
-}
-set gate_reach 0.35
-
-# hand-drawn gate contact of a tiny device; side +1 above, -1 below
-proc tiny_gate {name side} {
-    lassign [pin $name D] xd y
-    set x [expr {($xd + [lindex [pin $name S] 0]) / 2}]
-    set w [set ::${name}_w]
-    set half [expr {[set ::${name}_l] / 2}]
-    set pad [expr {max($half, 0.15)}]
-    set gy [expr {$y + $side * ($w / 2 + 0.38)}]
-    rect poly [expr {$x - $half}] [expr {$y + $side * $w / 2}] [expr {$x + $half}] $gy
-    rect poly [expr {$x - $pad}] [expr {$gy - 0.15}] [expr {$x + $pad}] [expr {$gy + 0.15}]
-    rect polycont [expr {$x - 0.08}] [expr {$gy - 0.08}] [expr {$x + 0.08}] [expr {$gy + 0.08}]
-    via1 $x $gy
-    return [list [snap $x] [snap $gy]]
-}
-
 # Devices
 set heights {}
 foreach column $columns {
@@ -132,7 +119,7 @@ foreach column $columns {
         if {$name eq "-"} continue
         device $name $kind
         lassign [bounds $name] x1 y1 x2 y2
-        set extra [expr {([narrow $name] ? $offset : 0) + ([tiny $name] ? $gate_reach : 0)}]
+        set extra [expr {[narrow $name] ? $offset : 0}]
         set size($name) [list [expr {$x2 - $x1}] [expr {$y2 - $y1 + $extra}]]
         # a pmos's own well overlaps its neighbour's inside the common well
         set footprint($name) [expr {$x2 - $x1 - ($kind eq "sg13_lv_pmos" ? 0.62 : 0)}]
@@ -177,9 +164,10 @@ foreach column $columns {
     foreach name $column row_y [list $nmos_y $pmos_y] {
         if {$name eq "-"} continue
         if {[narrow $name] && $row_y == $nmos_y} { set row_y [expr {$row_y + $offset}] }
-        if {[tiny $name] && $row_y == $pmos_y} { set row_y [expr {$row_y + $gate_reach}] }
+        if {[info exists lift($name)]} { set row_y [expr {$row_y + $lift($name)}] }
         select cell $name
         move to [snap [expr {$x + ($span - [lindex $size($name) 0]) / 2}]] [snap $row_y]
+        if {[info exists mirrored($name)]} { sideways }
         select clear
     }
     set x [expr {$x + $span}]
@@ -225,8 +213,8 @@ foreach column $columns {
                 reach $channel $net $x $y
             }
         }
-        if {[tiny $name]} {
-            reach middle $gate {*}[tiny_gate $name [expr {$channel eq "bottom" ? 1 : -1}]]
+        if {[dict exists $inputs $gate]} {
+            set gate_pin($gate) [pin $name G]
         } else {
             reach middle $gate {*}[pin $name G]
         }
@@ -248,13 +236,18 @@ foreach net [array names riser] {
 # Pads on the track ends
 foreach {net order channel place} $pads {
     reach $channel $net $place [track_y $channel $net]
-    terminal $net $order $place [track_y $channel $net]
+    terminal $net $order $place [track_y $channel $net] 0.2
 }
-terminal CKDB 4 0.5 [expr {$base(top) + 0.2}]
-terminal VBN 5 0.5 [expr {$base(bottom) + 0.4}]
-terminal D 6 $riser(D) [track_y middle D]
-terminal VDD 7 [expr {$width - 1.0}] [expr {$vdd_y + $rail / 2}]
-terminal VSS 8 [expr {$width - 1.0}] [expr {$rail / 2}]
+# The latch's outputs land on the input gates' own Metal2 from above, with
+# no track, to keep the latch's load small.
+foreach {net rise} $inputs order {1 2} {
+    lassign $gate_pin($net) x y
+    vstrap metal2 $x $y [expr {$y + $rise}]
+    terminal $net $order $x [expr {$y + $rise}] 0.2
+}
+terminal D 4 $riser(D) [track_y middle D]
+terminal VDD 5 [expr {$width - 1.0}] [expr {$vdd_y + $rail / 2}]
+terminal VSS 6 [expr {$width - 1.0}] [expr {$rail / 2}]
 
 # Tracks
 foreach key [array names reached] {

@@ -1,17 +1,12 @@
 # vq_clklocal layout: local clock buffers and reset pulse of the comparator slice
 
-# Pad centres in the cell's own um (cell box 17.51 x 10.43)
-#   CLKT  0.50  4.43     LCKB 17.06  4.91     CKDB 16.04  5.39
-#   CKD  15.02  5.87     RSTB 17.06  8.75
-#   VDD  16.51 10.03     VSS  16.51  0.40     (rails span the full width)
+# Pad centres in the cell's own um (cell box WIDTH x HEIGHT, see the log)
+#   CLKT on the left edge, LCKB and RSTB on the right edge
+#   VDD and VSS near the right end of the rails, which span the full width
 
 # Device sizes (schematic vq_clklocal); nf is the finger count drawn
 set MNL_w 3.0;    set MNL_l 0.13;    set MNL_nf 2
 set MPL_w 2.0;    set MPL_l 0.13;    set MPL_nf 2
-set MNCKDB_w 0.7; set MNCKDB_l 0.13; set MNCKDB_nf 1
-set MPCKDB_w 1.4; set MPCKDB_l 0.13; set MPCKDB_nf 2
-set MNCKD_w 1.5;  set MNCKD_l 0.13;  set MNCKD_nf 2
-set MPCKD_w 3.0;  set MPCKD_l 0.13;  set MPCKD_nf 2
 set MNR1_w 0.3;   set MNR1_l 0.5;    set MNR1_nf 1
 set MPR1_w 0.6;   set MPR1_l 0.13;   set MPR1_nf 1
 set MNRA_w 1.5;   set MNRA_l 0.13;   set MNRA_nf 2
@@ -22,8 +17,6 @@ set MPRB_w 0.6;   set MPRB_l 0.13;   set MPRB_nf 1
 # Netlist: drain gate source
 array set terminals {
     MNL {LCKB CLKT VSS}        MPL {LCKB CLKT VDD}
-    MNCKDB {CKDB CLKT VSS}     MPCKDB {CKDB CLKT VDD}
-    MNCKD {CKD CKDB VSS}       MPCKD {CKD CKDB VDD}
     MNR1 {DELAYED LCKB VSS}    MPR1 {DELAYED LCKB VDD}
     MNRA {RSTB LCKB NANDMID}   MPRA {RSTB LCKB VDD}
     MNRB {NANDMID DELAYED VSS} MPRB {RSTB DELAYED VDD}
@@ -31,22 +24,20 @@ array set terminals {
 
 # Floor plan: columns of {nmos pmos} or {| NET} for a riser
 set columns {
-    {MNL MPL} {| LCKB} {MNCKDB MPCKDB} {| CKDB} {MNCKD MPCKD} {| CKD}
-    {MNR1 MPR1} {| DELAYED} {MNRB MPRB} {MNRA MPRA} {| RSTB}
+    {MNL MPL} {| LCKB} {MNR1 MPR1} {| DELAYED} {MNRB MPRB} {MNRA MPRA} {| RSTB}
 }
 # track of each net in the channels below, between and above the rows
 array set tracks {
-    bottom {LCKB 0 CKDB 1 CKD 0 DELAYED 1 NANDMID 0 RSTB 1}
-    middle {CLKT 0 DELAYED 0 LCKB 1 CKDB 2 CKD 3}
-    top    {LCKB 0 CKDB 1 CKD 0 DELAYED 1 RSTB 0}
+    bottom {LCKB 0 DELAYED 1 NANDMID 0 RSTB 1}
+    middle {CLKT 0 DELAYED 0 LCKB 1}
+    top    {LCKB 0 DELAYED 1 RSTB 0}
 }
 # pads: name, order, channel, x
-set pads {CLKT 1 middle 0.5  LCKB 2 middle right0  RSTB 3 top right0
-          CKD 4 middle right2  CKDB 5 middle right1}
+set pads {CLKT 1 middle 0.5  LCKB 2 middle right0  RSTB 3 top right0}
 
 set cell vq_clklocal
 set left_margin 1.1
-set right_margin 2.9
+set right_margin 0.9
 set riser_gap 0.62
 set device_gap 0.3
 set track_pitch 0.48
@@ -137,7 +128,7 @@ foreach column $columns {
     set previous device
 }
 set width [expr {$x + $right_margin}]
-foreach column {0 1 2} { set right$column [expr {$width - 0.45 - 1.02 * $column}] }
+set right0 [expr {$width - 0.45}]
 
 # Rails with substrate and well ties
 rect metal1 0 0 $width $rail
@@ -196,8 +187,8 @@ foreach {net order channel place} $pads {
     reach $channel $net $x [track_y $channel $net]
     terminal $net $order $x [track_y $channel $net]
 }
-terminal VDD 6 [expr {$width - 1.0}] [expr {$vdd_y + $rail / 2}]
-terminal VSS 7 [expr {$width - 1.0}] [expr {$rail / 2}]
+terminal VDD 4 [expr {$width - 1.0}] [expr {$vdd_y + $rail / 2}]
+terminal VSS 5 [expr {$width - 1.0}] [expr {$rail / 2}]
 
 # Tracks
 foreach key [array names reached] {

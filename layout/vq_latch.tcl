@@ -2,10 +2,10 @@
 
 # Pad centres in the cell's own um (cell box 30.00 x 20.06)
 #   INP   0.60  8.31     INM   1.70  7.38     VBL  0.60  3.60
-#   LCKB  0.60  6.49     LCK  29.50  6.49     RSTB 21.94 14.19
+#   LCKB  0.60  6.49     LCK  22.02  6.09     RSTB 18.67 14.19
 #   OUTP 29.50 11.45     OUTM 29.50  9.65
 #   VDD  29.00 19.66     VSS  29.00  0.40     (rails span the full width)
-# Matching: input pair and cross-coupled pair each interdigitated ABAB, output buses of equal length
+# Matching: input pair and cross-coupled pair each in common-centroid order ABBA
 
 # Device sizes (schematic vq_latch); RLM, MIM, MXM, MSR equal RLP, MIP, MXP, MST
 set RLP_w 0.5
@@ -49,6 +49,12 @@ proc snap_um {value} {
 proc rect {layer x1 y1 x2 y2} {
     box [snap_um $x1] [snap_um $y1] [snap_um $x2] [snap_um $y2]
     paint $layer
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc via1 {x y} {
@@ -191,30 +197,48 @@ vstrap metal1 $lckb_riser_x $lckb_run_y $switch_gate
 hstrap metal1 $switch_gate $lckb_riser_x [lindex [dict get $rows MST] 3 0] 0.08
 via1 0.6 $switch_gate
 terminal LCKB 4 0.6 $switch_gate
-hstrap metal1 $switch_gate [lindex [dict get $rows MSR] 3 end] [expr {$width - 0.5}] 0.08
-via1 [expr {$width - 0.5}] $switch_gate
-terminal LCK 3 [expr {$width - 0.5}] $switch_gate
+# LCK is tapped between the switches. Run out to the right edge, it lay
+# under the cross pair's OUTP gates and took more of OUTP than of OUTM
+set lck_x [expr {[lindex [dict get $rows MSR] 3 0] - 1.6}]
+set lck_y [expr {$switch_gate - 0.4}]
+hstrap metal1 $switch_gate $lck_x [lindex [dict get $rows MSR] 3 0] 0.08
+rect metal1 [expr {$lck_x - 0.15}] [expr {$lck_y - 0.15}] [expr {$lck_x + 0.15}] [expr {$switch_gate + 0.08}]
+via1 $lck_x $lck_y
+terminal LCK 3 $lck_x $lck_y
 
-# Input and cross pairs, fingers interleaved ABAB: gate on top for A, at the bottom for B
+# Input and cross pairs: gate on top for A, at the bottom for B
 set source_bar_y [expr {$switch_gate + 0.08 + 0.22 + 0.15}]
 set pair_y [expr {$source_bar_y + 0.15 + 0.18 - 0.045}]
+# Fingers in the order A B B A, the second of each pair mirrored, so that
+# facing contact columns always carry the same net: a drain never sits beside
+# the other output's drain or beside a second source column
 proc pair_row {a b x y w} {
     global pair_fingers slot pair_l
     set fw [expr {$w / $pair_fingers}]
     set result {}
-    for {set i 0} {$i < 2 * $pair_fingers} {incr i} {
+    set i 0
+    foreach {side k mirrored} {A 0 0 B 0 1 B 1 0 A 1 1} {
         set xi [expr {$x + $i * $slot}]
-        set k [expr {$i / 2}]
-        # a gate contact on the other end moves the diffusion up by 0.19 um
-        if {$i % 2 == 0} {
-            device ${a}_$k $xi [expr {$y + 0.19}] sg13_lv_nmos w $fw l $pair_l nf 1 guard 0 \
-                topc 1 botc 0 viagate 0
-            lappend result A ${a}_$k
+        incr i
+        # a gate contact on the other end moves the diffusion up by 0.19 um.
+        # Source and drain get one via each instead of the generator's Metal2
+        # over the whole contact column, which put about 0.35 fF more between
+        # each cross drain and REGEN
+        if {$side eq "A"} {
+            set name ${a}_$k
+            device $name $xi [expr {$y + 0.19}] sg13_lv_nmos w $fw l $pair_l nf 1 guard 0 \
+                topc 1 botc 0 viagate 0 viasrc 0 viadrn 0
         } else {
-            device ${b}_$k $xi $y sg13_lv_nmos w $fw l $pair_l nf 1 guard 0 \
-                topc 0 botc 1 viagate 0
-            lappend result B ${b}_$k
+            set name ${b}_$k
+            device $name $xi $y sg13_lv_nmos w $fw l $pair_l nf 1 guard 0 \
+                topc 0 botc 1 viagate 0 viasrc 0 viadrn 0
         }
+        if {$mirrored} {
+            select cell $name
+            sideways
+            select clear
+        }
+        lappend result $side $name
     }
     return $result
 }
@@ -226,6 +250,7 @@ foreach {switch row} [list MST $input_row MSR $cross_row] {
     set xs {}
     foreach {side name} $row {
         lassign [pin $name S] x y
+        contact_via $x $y 0
         vstrap metal2 $x $y $source_bar_y
         lappend xs $x
     }
@@ -262,35 +287,36 @@ set outm_y [expr {$xa_y + 0.105 + 0.18 + 0.15}]
 # the output buses are spread apart to cut their mutual capacitance
 set outp_y [expr {$outm_y + $bus_pitch}]
 set stub_x [expr {$cross_x + $pair_width + 0.3}]
-set riser_x [expr {$stub_x + 0.6}]
-set bus_x1 [expr {[lindex [pin [lindex $input_row 1] D] 0] - 0.15}]
-set bus_x2 [expr {$riser_x + 0.15}]
-hstrap metal1 $outm_y $bus_x1 $bus_x2 0.12
-hstrap metal1 $outp_y $bus_x1 $bus_x2 0.12
+# The reset switch and RLM sit left of the OUTP bus, over OUTM's end
+set reset_x [expr {$input_x + 0.99}]
+set outm_drop [expr {$reset_x - 1.77}]
+set outp_x1 [expr {min([lindex [pin [lindex $input_row 3] D] 0], $reset_x + 0.255) - 0.15}]
+hstrap metal1 $outm_y $outm_drop [expr {$width - 0.5}] 0.09
+# OUTP runs on Metal3, two layers above OUTM, which cuts the buses' mutual
+# capacitance to about a quarter and takes OUTP further from the substrate
+hstrap metal3 $outp_y $outp_x1 [expr {$width - 0.5}] 0.12
 
 # Cross-coupled gates: A gates to OUTM, B gates to OUTP
 hstrap metal1 $xa_y $xa_x1 [expr {$stub_x + 0.1}] 0.105
 vstrap metal1 $stub_x $xa_y $outm_y
-hstrap metal1 $xb_y $xb_x1 $riser_x 0.105
-via1 $riser_x $xb_y
-vstrap metal2 $riser_x $xb_y $outp_y
-via1 $riser_x $outp_y
+# the B gates join OUTP through the drain column of MXP_1 at the row's end
+lassign [pin MXP_1 D] xb_tie xb_tie_y
+hstrap metal1 $xb_y $xb_x1 $xb_tie 0.105
+vstrap metal1 $xb_tie $xb_y $xb_tie_y
 
 # Drains: MIP and MXM to OUTM, MIM and MXP to OUTP
 foreach {row net_a net_b} [list $input_row $outm_y $outp_y $cross_row $outp_y $outm_y] {
     foreach {side name} $row {
         set bus [expr {$side eq "A" ? $net_a : $net_b}]
         lassign [pin $name D] x y
+        contact_via $x $y 0
         vstrap metal2 $x $y $bus
-        via1 $x $bus
+        if {$bus == $outp_y} { via2 $x $bus } else { via1 $x $bus }
     }
 }
 
 # Reset switch and loads
-# the reset switch and the loads sit off centre so that their risers clear the pair drains
-set reset_x [expr {$center - 0.25}]
-set load_x [expr {$center + 0.3}]
-set load_dx 3.0
+set rlp_x [expr {$center + 3.3}]
 set reset_y [expr {$outp_y + 0.15 + 0.18 + 0.92 - 0.84}]
 # gate contacts at both ends: with one only, the ring's nSD cuts into the pSD enclosure
 device MR [expr {$reset_x - 0.765}] $reset_y sg13_lv_pmos w $MR_w l $MR_l nf 1 guard 1 \
@@ -300,14 +326,16 @@ set reset_box [box values]
 select clear
 set reset_center [expr {([lindex $reset_box 1] + [lindex $reset_box 3]) / 2.0}]
 
-# vias placed by hand keep the drain and source Metal2 clear of the gate's
-foreach {terminal bus} [list D $outm_y S $outp_y] {
-    set x [lindex [pin MR $terminal] 0]
-    set y $reset_center
-    contact_via $x $y
-    vstrap metal2 $x $y $bus
-    via1 $x $bus
-}
+# vias placed by hand keep the drain and source Metal2 clear of the gate's.
+# The source drops onto the OUTP bus below. The drain runs left to RLM's
+# head and comes down to OUTM beyond the OUTP bus's end, so that no OUTM wire
+# runs down beside an OUTP riser
+lassign [pin MR D] reset_dx
+lassign [pin MR S] reset_sx
+contact_via $reset_dx $reset_center
+contact_via $reset_sx $reset_center
+vstrap metal2 $reset_sx $reset_center $outp_y
+via2 $reset_sx $outp_y
 lassign [pin MR G] reset_gx reset_gy
 set reset_gy [expr {max($reset_gy, 2 * $reset_center - $reset_gy)}]
 # the gate contacts' Metal1 is grown to the minimum area
@@ -320,28 +348,35 @@ vstrap metal2 $reset_gx $reset_gy $rstb_y
 terminal RSTB 5 $reset_gx $rstb_y
 
 set load_y [expr {$outp_y + 0.75}]
-device RLP [expr {$load_x - $load_dx - $RLP_w / 2}] $load_y rppd w $RLP_w l $RLP_l bar 0 guard 0
-device RLM [expr {$load_x + $load_dx - $RLP_w / 2}] $load_y rppd w $RLP_w l $RLP_l bar 0 guard 0
+device RLM [expr {$outm_drop - $RLP_w / 2}] $load_y rppd w $RLP_w l $RLP_l bar 0 guard 0
+device RLP [expr {$rlp_x - $RLP_w / 2}] $load_y rppd w $RLP_w l $RLP_l bar 0 guard 0
+set rlm_head [lindex [pin RLM R2] 1]
+hstrap metal2 $reset_center $outm_drop $reset_dx 0.105
+# the riser covers the resistor head's Metal2 frame, 0.36 um wide
+rect metal2 [expr {$outm_drop - 0.18}] [expr {$rlm_head - 0.06}] [expr {$outm_drop + 0.18}] [expr {$reset_center + 0.105}]
+vstrap metal2 $outm_drop $reset_center $outm_y
+via1 $outm_drop $outm_y
+lassign [pin RLP R2] x y
+vstrap metal2 $x $y $outp_y
+via2 $x $outp_y
 # the VDD rail covers the upper resistor heads
 set vdd_y [expr {[lindex [pin RLP R1] 1] - 0.15}]
-foreach {name bus} [list RLP $outp_y RLM $outm_y] {
-    lassign [pin $name R2] x y
-    vstrap metal2 $x $y $bus
-    via1 $x $bus
-}
 
 # Output pads
 set out_x [expr {$width - 0.5}]
-foreach {net order bus shift} [list OUTP 7 $outp_y 0.1 OUTM 8 $outm_y -0.1] {
-    hstrap metal1 $bus $bus_x2 $out_x 0.12
-    via1 $out_x $bus
-    terminal $net $order $out_x [expr {$bus + $shift}]
-}
+# the slice lands its own Via2 on the OUTP pad, so the cell's sits 0.6 um in
+via2 [expr {$out_x - 0.6}] $outp_y
+hstrap metal2 $outp_y [expr {$out_x - 0.6}] $out_x 0.15
+terminal OUTP 7 $out_x [expr {$outp_y + 0.1}]
+via1 $out_x $outm_y
+terminal OUTM 8 $out_x [expr {$outm_y - 0.1}]
 
 # VDD rail and the reset switch's well tie
 rect metal1 0 $vdd_y $width [expr {$vdd_y + $rail_h}]
 rect metal2 0 $vdd_y $width [expr {$vdd_y + $rail_h}]
+# no rail via beside a resistor head's own
 for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
+    if {abs($x - $outm_drop) < 0.5 || abs($x - $rlp_x) < 0.5} { continue }
     via1 $x [expr {$vdd_y + $rail_h / 2}]
 }
 set tie_x [expr {$reset_x - 0.745}]

@@ -1,13 +1,13 @@
 # vq_preamp: preamplifier of the comparator slice, drawn from the device sizes below
 
-# Pad centres in the cell's own um (cell box 13.0 x 13.5)
-#   INP   0.80  6.72     INM  0.80  4.70
-#   OUTP 12.20  7.60     OUTM 12.20 8.80
-#   VBN   0.80  3.42     VBPA 6.50 12.00     RSTB 0.80 11.50
-#   VDD   0.80 13.10     VSS  0.80  0.40     (rails span the full width)
+# Pad centres in the cell's own um (cell box 13.0 x 14.5)
+#   INP   0.80  7.72     INM  0.80  4.70
+#   OUTP 12.20  8.60     OUTM 12.20 9.80
+#   VBN   0.80  3.42     VBPA 6.50 13.00     EQB  0.80 12.50
+#   VDD   0.80 14.10     VSS  0.80  0.40     (rails span the full width)
 
 # Device sizes (schematic vq_preamp)
-set MIP_w 2.0
+set MIP_w 4.0
 set MIP_l 0.2
 set MIP_fingers 2
 set MT_w 2.0
@@ -15,18 +15,16 @@ set MT_l 0.5
 set MT_units 4
 set MLP_w 1.15
 set MLP_l 0.16
-set MCLP_w 0.5
-set MCLP_l 0.13
-set MPP_w 0.5
-set MPP_l 0.13
+set MEP_w 0.5
+set MEP_l 0.13
 
 # Floor plan
 set cell vq_preamp
 set width 13.0
-set height 13.5
+set height 14.5
 set xc [expr {$width / 2}]
 set rail 0.8
-set pitch [expr {max($MIP_l, $MLP_l, $MCLP_l, $MPP_l) + 1.4}]
+set pitch [expr {max($MIP_l, $MLP_l, $MEP_l) + 1.4}]
 set pad_left 0.8
 set pad_right [expr {$width - 0.8}]
 
@@ -41,7 +39,7 @@ set y_low [expr {$y_inp + 0.88}]
 set y_high [expr {$y_low + 1.2}]
 set y_cross [expr {($y_low + $y_high) / 2}]
 set y_pmos [expr {$y_high + $MLP_w / 2 + 1.025}]
-set y_rstb [expr {$y_pmos + 1.1}]
+set y_eqb [expr {$y_pmos + 1.1}]
 set y_vbpa_pad [expr {$height - $rail - 0.7}]
 
 set top $cell
@@ -206,39 +204,26 @@ hwire metal2 $y_tail_bus [lindex $xs 0] [lindex $xs end]
 foreach x $sources { via $x $y_pair; vwire metal2 $x $y_pair $y_tail_bus }
 foreach x $tail_columns { via $x $y_tail; vwire metal2 $x $y_tail $y_tail_bus }
 
-# PMOS row: reset, clamp and load on each side, mirrored with OUTP and OUTM swapped
+# PMOS row: equaliser half and load on each side, mirrored with OUTP and
+# OUTM swapped; columns 1 and 4 stay empty
 set sl [stripe $MLP_l]
-set sc [stripe $MCLP_l]
-set sr [stripe $MPP_l]
-device reset_p sg13_lv_pmos [column_x 0] $y_pmos w $MPP_w l $MPP_l nf 1 topc 1 botc 0 {*}$opts
-device clamp_m sg13_lv_pmos [column_x 1] $y_pmos w $MCLP_w l $MCLP_l nf 1 topc 0 botc 1 {*}$opts
+set se [stripe $MEP_l]
+device equaliser_p sg13_lv_pmos [column_x 0] $y_pmos w $MEP_w l $MEP_l nf 1 topc 1 botc 0 {*}$opts
 device load_p sg13_lv_pmos [column_x 2] $y_pmos w $MLP_w l $MLP_l nf 1 topc 0 botc 1 {*}$opts
 device load_m sg13_lv_pmos [column_x 3] $y_pmos w $MLP_w l $MLP_l nf 1 topc 0 botc 1 {*}$opts
-device clamp_p sg13_lv_pmos [column_x 4] $y_pmos w $MCLP_w l $MCLP_l nf 1 topc 0 botc 1 {*}$opts
-device reset_m sg13_lv_pmos [column_x 5] $y_pmos w $MPP_w l $MPP_l nf 1 topc 1 botc 0 {*}$opts
-
-# Clamp gates tied to the outer (drain) stripe
-set gc [gate_y $MCLP_w]
-set hc [stripe_half $MCLP_w]
-foreach {k outer} {1 -1 4 1} {
-    set x [column_x $k]
-    set xd [expr {$x + $outer * $sc}]
-    rect metal1 [expr {$xd - 0.13}] [expr {$y_pmos - $gc - 0.08}] [expr {$xd + 0.13}] [expr {$y_pmos - $hc}]
-    rect metal1 [expr {min($x, $xd) - 0.13}] [expr {$y_pmos - $gc - 0.08}] [expr {max($x, $xd) + 0.13}] [expr {$y_pmos - $gc + 0.08}]
-}
+device equaliser_m sg13_lv_pmos [column_x 5] $y_pmos w $MEP_w l $MEP_l nf 1 topc 1 botc 0 {*}$opts
 
 # Supply columns
-foreach x [list [expr {[column_x 0] - $sr}] [expr {[column_x 2] - $sl}] \
-               [expr {[column_x 3] + $sl}] [expr {[column_x 5] + $sr}]] {
+foreach x [list [expr {[column_x 2] - $sl}] [expr {[column_x 3] + $sl}]] {
     via $x $y_pmos
     vwire metal2 $x $y_pmos [expr {$height - $rail / 2}]
 }
 
 # Output buses. OUTP runs high on the left and low on the right, OUTM the
 # other way, so both nets carry the same drop lengths from the two rows.
-set x_start [expr {[column_x 0] + $sr}]
+set x_start [expr {[column_x 0] - $se}]
 set cross [expr {$xc - 0.45}]
-hwire metal1 $y_high $x_start [expr {$xc - 0.03}]
+hwire metal1 $y_high [expr {[column_x 0] + $se}] [expr {$xc - 0.03}]
 hwire metal1 $y_low $x_start $cross
 rect metal1 [expr {$xc - 0.1}] [expr {$y_low - 0.15}] [expr {$xc + 0.1}] [expr {$y_high + 0.15}]
 hwire metal1 $y_low [expr {$xc + 0.03}] $pad_right
@@ -250,18 +235,16 @@ hwire metal2 $y_cross $cross [expr {2 * $xc - $cross}] 0.13
 vwire metal2 [expr {2 * $xc - $cross}] $y_cross $y_high
 
 # OUTP drops
-column [expr {[column_x 0] + $sr}] $y_pmos $y_high
-column [expr {[column_x 1] - $sc}] $y_pmos $y_high
+column [expr {[column_x 0] + $se}] $y_pmos $y_high
 column [expr {[column_x 2] + $sl}] $y_pmos $y_high
-column [expr {[column_x 4] - $sc}] $y_pmos $y_low
+column [expr {[column_x 5] + $se}] $y_pmos $y_low
 column $drain_b(2) $y_pair $y_high
 column $drain_b(3) $y_pair $y_low
 
 # OUTM drops
-column [expr {[column_x 5] - $sr}] $y_pmos $y_high
-column [expr {[column_x 4] + $sc}] $y_pmos $y_high
+column [expr {[column_x 5] - $se}] $y_pmos $y_high
 column [expr {[column_x 3] - $sl}] $y_pmos $y_high
-column [expr {[column_x 1] + $sc}] $y_pmos $y_low
+column [expr {[column_x 0] - $se}] $y_pmos $y_low
 column $drain_a(1) $y_pair $y_low
 column $drain_a(4) $y_pair $y_high
 
@@ -275,14 +258,14 @@ via $xc [expr {$y_pmos - $gl}]
 vwire metal2 $xc [expr {$y_pmos - $gl}] $y_vbpa_pad
 pad VBPA 6 $xc $y_vbpa_pad 0
 
-# Reset gates
-set gr [gate_y $MPP_w]
+# Equaliser gates
+set ge [gate_y $MEP_w]
 foreach k {0 5} {
     set x [column_x $k]
-    rect metal1 [expr {$x - 0.13}] [expr {$y_pmos + $gr - 0.08}] [expr {$x + 0.13}] [expr {$y_rstb + 0.08}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y_pmos + $ge - 0.08}] [expr {$x + 0.13}] [expr {$y_eqb + 0.08}]
 }
-hwire metal1 $y_rstb $pad_left [column_x 5] 0.08
-pad RSTB 7 $pad_left $y_rstb
+hwire metal1 $y_eqb $pad_left [column_x 5] 0.08
+pad EQB 7 $pad_left $y_eqb
 
 pad VDD 8 $pad_left [expr {$height - $rail / 2}] 0
 pad VSS 9 $pad_left [expr {$rail / 2}] 0

@@ -19,8 +19,8 @@ set place(XSP)   {vq_subtractor 41.0 26.5 1}
 set place(XPRE)  {vq_preamp     91.0  0.0 0}
 set place(XTRIM) {vq_trimdac    91.0 34.0 1}
 set place(XLAT)  {vq_latch     106.0  0.0 0}
-set place(XC2C)  {vq_c2c       138.0  0.0 0}
-set place(XCLK)  {vq_clklocal  123.0 39.57 1}
+set place(XC2C)  {vq_c2c       136.25 4.96 0}
+set place(XCLK)  {vq_clklocal  123.0 41.03 1}
 
 # Column lines on Metal4. Every refresh phase line has a static line on
 # each side, so that no two lines that swing at the same edge are
@@ -48,24 +48,24 @@ set pads(vq_ladder)     {FAR {12.0 22.6} TAP {12.0 0.4} VSS {2.5 0.4}}
 set pads(vq_subtractor) {VIN {0.4 11.15} TAP {0.4 12.2} VCMX {0.4 13.25} X {47.6 8.0}
                          PH1 {2.63 2.58} PH1B {1.33 19.62} PH2 {7.525 2.58} PH2B {5.29 18.92}
                          VDD {0.4 23.1} VSS {0.4 0.4}}
-set pads(vq_preamp)     {INP {0.8 6.72} INM {0.8 4.7} OUTP {12.2 7.6} OUTM {12.2 8.8}
-                         VBN {0.8 3.425} VBPA {6.5 12.0} RSTB {0.8 11.5} VDD {0.8 13.1} VSS {0.8 0.4}}
+set pads(vq_preamp)     {INP {0.8 7.72} INM {0.8 4.7} OUTP {12.2 8.6} OUTM {12.2 9.8}
+                         VBN {0.8 3.425} VBPA {6.5 13.0} EQB {0.8 12.5} VDD {0.8 14.1} VSS {0.8 0.4}}
 set pads(vq_trimdac)    {T0 {2.33 15.6} T1 {6.53 15.6} T2 {10.73 15.6} T3 {14.93 15.6}
                          OUTP {29.2 8.5} OUTM {29.2 9.6} VBT {0.8 3.24} VDD {29.2 15.6} VSS {29.2 0.4}}
-set pads(vq_latch)      {INP {0.6 8.315} INM {1.7 7.375} LCK {29.5 6.49} LCKB {0.6 6.49}
-                         RSTB {21.94 14.19} VBL {0.6 3.6} OUTP {29.5 11.45} OUTM {29.5 9.65}
+set pads(vq_latch)      {INP {0.6 8.315} INM {1.7 7.375} LCK {22.025 6.09} LCKB {0.6 6.49}
+                         RSTB {18.665 14.19} VBL {0.6 3.6} OUTP {29.5 11.45} OUTM {29.5 9.65}
                          VDD {29.0 19.66} VSS {29.0 0.4}}
-set pads(vq_c2c)        {INP {0.5 5.41} INM {1.52 5.89} CKD {0.5 6.85} CKDB {0.5 10.23}
-                         VBN {0.5 1.6} D {16.77 5.41} VDD {16.27 11.31} VSS {16.27 0.4}}
-set pads(vq_clklocal)   {CLKT {0.5 4.43} LCKB {17.06 4.91} RSTB {17.06 8.75} CKD {15.02 5.87}
-                         CKDB {16.04 5.39} VDD {16.51 10.03} VSS {16.51 0.4}}
+set pads(vq_c2c)        {INP {2.21 6.49} INM {1.1 4.69} CLKT {0.3 2.16} D {18.04 5.87}
+                         VDD {17.54 10.84} VSS {17.54 0.4}}
+set pads(vq_clklocal)   {CLKT {0.5 4.43} LCKB {9.94 4.91} RSTB {9.94 7.29} VDD {9.39 8.57}
+                         VSS {9.39 0.4}}
 set heights(vq_ladder) 23.0
 set heights(vq_subtractor) 23.5
-set heights(vq_preamp) 13.5
+set heights(vq_preamp) 14.5
 set heights(vq_trimdac) 16.0
 set heights(vq_latch) 20.06
-set heights(vq_c2c) 11.71
-set heights(vq_clklocal) 10.43
+set heights(vq_c2c) 11.24
+set heights(vq_clklocal) 8.97
 
 # The leaf cells come in as the GDS that their own scripts wrote and
 # checked, read-only, so that the kit's devices are not generated again
@@ -225,17 +225,38 @@ foreach {instance y_track} {XSM 3.6 XSP 46.4} {
 # X to the preamplifier; the subtractor's own X stack sits 0.54 um inside
 lassign [pad XSP X] x_xp y_xp
 lassign [pad XSM X] x_xm y_xm
-route [pad XSP X] 89.4 [pad XPRE INP]
-route [pad XSM X] 90.2 [pad XPRE INM]
+route [pad XSP X] 90.2 [pad XPRE INP]
+route [pad XSM X] 89.4 [pad XPRE INM]
 hwire metal3 $y_xp [expr {$x_xp - 0.54}] $x_xp
 hwire metal3 $y_xm [expr {$x_xm - 0.54}] $x_xm
 
 # Preamplifier outputs to the latch and the trim DAC. OUTM passes under
-# OUTP's pad on Metal4 and comes back up below it.
+# OUTP's pad on Metal4 and comes back up below it. The trim DAC's OUTP
+# leaves upward and comes down 4.3 um left of OUTM's riser, over the
+# preamplifier, because side by side the two risers and their Metal3 runs
+# put about 5 fF between the outputs, which counts twice in the
+# differential time constant.
 set pp [pad XPRE OUTP]
 set pm [pad XPRE OUTM]
-route $pp 104.4 [pad XLAT INP]
-route [pad XTRIM OUTP] 104.4 [list 104.4 [lindex $pp 1]]
+lassign $pp x_pp y_pp
+lassign [pad XLAT INP] x_lip y_lip
+via2 $x_pp $y_pp
+via2 $x_lip $y_lip
+hwire metal3 $y_pp $x_pp 104.4
+rect metal3 104.2 [expr {min($y_pp, $y_lip) - 0.15}] 104.6 [expr {max($y_pp, $y_lip) + 0.15}]
+hwire metal3 $y_lip 104.4 $x_lip
+lassign [pad XTRIM OUTP] x_tp y_tp
+set y_tp_run [expr {$y_tp + 2.5}]
+set x_pp_riser 101.0
+via2 $x_tp $y_tp
+via3 $x_tp $y_tp
+vwire metal4 $x_tp $y_tp $y_tp_run
+via3 $x_tp $y_tp_run
+hwire metal3 $y_tp_run $x_tp $x_pp_riser
+via3 $x_pp_riser $y_tp_run
+vwire metal4 $x_pp_riser $y_tp_run [lindex $pp 1]
+via3 $x_pp_riser [lindex $pp 1]
+hwire metal3 [lindex $pp 1] $x_pp_riser [lindex $pp 0]
 lassign $pm x_pm y_pm
 via2 $x_pm $y_pm
 via3 $x_pm $y_pm
@@ -245,13 +266,15 @@ hwire metal3 6.3 $x_pm 105.3
 route [list 105.3 6.3] 105.3 [pad XLAT INM]
 route [pad XTRIM OUTM] 105.3 [list 105.3 7.375]
 
-# Latch outputs to the converter, about 8 um each. The converter's inputs
-# sit 0.48 um apart, so INP is reached on Metal2 from the left.
-lassign [pad XLAT OUTP] x_lp y_lp
-lassign [pad XC2C INP] x_cp y_cp
-route [list $x_lp $y_lp] 137.0 [list 137.0 $y_cp]
-rect metal2 137.0 [expr {$y_cp - 0.2}] $x_cp [expr {$y_cp + 0.2}]
-route [pad XLAT OUTM] 139.52 [pad XC2C INM]
+# Latch outputs to the converter, pad to pad in straight Metal2 runs of 3.0
+# and 1.9 um. The converter stands so that its input pads face the latch's
+# outputs, and Metal2 without vias loads them less than Metal3 with its via
+# stacks.
+foreach {output input} {OUTP INP OUTM INM} {
+    lassign [pad XLAT $output] x1 y
+    lassign [pad XC2C $input] x2
+    hwire metal2 $y $x1 $x2 0.2
+}
 
 # Local clocks
 lassign [pad XCLK LCKB] x y
@@ -261,29 +284,45 @@ route [list $x $y] 141.5 [list 141.5 21.5]
 route [list 141.5 21.5] 109.0 [pad XLAT LCKB]
 lassign [pad XCLK RSTB] x y
 route [list $x $y] 142.4 [list 142.4 22.4]
-route [list 142.4 22.4] 127.94 [pad XLAT RSTB]
-route [list 127.94 22.4] 92.8 [pad XPRE RSTB]
-lassign [pad XCLK CKD] x y
-route [list $x $y] $x [pad XC2C CKD]
+route [list 142.4 22.4] 124.665 [pad XLAT RSTB]
+
+# The preamplifier's equaliser follows LCKB, on the latch's track line
+lassign [pad XPRE EQB] x_eqb y_eqb
+hwire metal3 21.5 109.0 92.8
+via3 92.8 21.5
+vwire metal4 92.8 21.5 $y_eqb
+via3 92.8 $y_eqb
+hwire metal3 $y_eqb 92.8 $x_eqb
+via2 $x_eqb $y_eqb
 tap CLKT [pad XCLK CLKT]
 tap CLKT [pad XLAT LCK]
+
+# The converter's clock continues from the latch's, in one Metal3 step
+# to its pad below the inputs
+lassign [pad XLAT LCK] x_lck y_lck
+lassign [pad XC2C CLKT] x_ck y_ck
+via2 $x_ck $y_ck
+rect metal3 [expr {$x_lck - 0.2}] [expr {min($y_lck, $y_ck) - 0.2}] [expr {$x_ck + 0.2}] [expr {max($y_lck, $y_ck) + 0.2}]
 
 # Bias lines
 route [list $column(VBN) 5.5] 90.9 [pad XPRE VBN]
 via3 $column(VBN) 5.5
-route [list $column(VBPA) 14.6] 97.5 [pad XPRE VBPA]
-via3 $column(VBPA) 14.6
+route [list $column(VBPA) 15.0] 97.5 [pad XPRE VBPA]
+via3 $column(VBPA) 15.0
 route [list $column(VBL) 2.0] 106.6 [pad XLAT VBL]
 via3 $column(VBL) 2.0
 route [list $column(VBT) 44.6] 90.6 [pad XTRIM VBT]
 via3 $column(VBT) 44.6
 
 # Supplies
-foreach instance {XSM XPRE XLAT XC2C} {
+foreach instance {XSM XPRE XLAT} {
     lassign [pad $instance VSS] x y
     via2 $x $y
     strap [pad $instance VDD] $rail_vdd
 }
+# the converter stands above the rail
+strap [pad XC2C VSS] $rail_vss_bottom
+strap [pad XC2C VDD] $rail_vdd
 foreach instance {XSP XTRIM XCLK} {
     lassign [pad $instance VSS] x y
     via2 $x $y

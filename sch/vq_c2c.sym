@@ -17,15 +17,9 @@ T {INP} -95 -96 0 0 0.15 0.15 {}
 B 5 -122.5 -62.5 -117.5 -57.5 {name=INM dir=in}
 L 4 -120 -60 -100 -60 {}
 T {INM} -95 -66 0 0 0.15 0.15 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=CKD dir=in}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=CLKT dir=in}
 L 4 -120 -30 -100 -30 {}
-T {CKD} -95 -36 0 0 0.15 0.15 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=CKDB dir=in}
-L 4 -120 0 -100 0 {}
-T {CKDB} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=VBN dir=in}
-L 4 -120 30 -100 30 {}
-T {VBN} -95 24 0 0 0.15 0.15 {}
+T {CLKT} -95 -36 0 0 0.15 0.15 {}
 B 5 117.5 -92.5 122.5 -87.5 {name=D dir=out}
 L 4 100 -90 120 -90 {}
 T {D} 95 -96 0 1 0.15 0.15 {}

@@ -7,10 +7,8 @@ E {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=CLKT}
 C {devices/opin.sym} -400 -560 0 0 {name=p2 lab=LCKB}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=RSTB}
-C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=CKD}
-C {devices/opin.sym} -400 -440 0 0 {name=p5 lab=CKDB}
-C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -400 -400 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -360 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNL l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=LCKB}
@@ -25,34 +23,6 @@ C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {starts tracking on the CLKT fall} 260 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MNCKDB l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.238p ad=0.238p ps=2.08u pd=2.08u}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=CLKT}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {converter clock, kept off the LCKB load} 560 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPCKDB l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.476p ad=0.476p ps=3.48u pd=3.48u}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l14 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sig_type=std_logic lab=CLKT}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {converter clock, kept off the LCKB load} 860 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNCKD l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.51p ad=0.51p ps=3.68u pd=3.68u}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {converter clock} 1160 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPCKD l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {converter clock} 1460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNR1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=DELAYED}

@@ -20,12 +20,6 @@ T {LCKB} 95 -96 0 1 0.15 0.15 {}
 B 5 117.5 -62.5 122.5 -57.5 {name=RSTB dir=out}
 L 4 100 -60 120 -60 {}
 T {RSTB} 95 -66 0 1 0.15 0.15 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=CKD dir=out}
-L 4 100 -30 120 -30 {}
-T {CKD} 95 -36 0 1 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=CKDB dir=out}
-L 4 100 0 120 0 {}
-T {CKDB} 95 -6 0 1 0.15 0.15 {}
 B 5 -2.5 -142.5 2.5 -137.5 {name=VDD dir=inout}
 L 4 0 -140 0 -120 {}
 T {VDD} 5 -111 0 0 0.15 0.15 {}

@@ -18,8 +18,8 @@ C {devices/lab_pin.sym} 20 -570 0 0 {name=l2 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {replica load B, 0.75 I per load, 4 units in parallel (m=4)} -40 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MIDB0 l=0.2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MIDB0 l=0.2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l18 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l19 sig_type=std_logic lab=VCMX}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 1820 -570 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1820 -600 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {tail unit, same density as the preamp, 4 units in parallel (m=4)} 1760 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MIM0 l=0.2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MIM0 l=0.2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=M}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l42 sig_type=std_logic lab=SM}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l43 sig_type=std_logic lab=VCMX}
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 1520 -270 0 0 {name=l54 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l55 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {replica load A, 1.25 I per load, 4 units in parallel (m=4)} 1460 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIDA0 l=0.2u w=2u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MIDA0 l=0.2u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l69 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l70 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l71 sig_type=std_logic lab=VCMX}
@@ -70,43 +70,27 @@ T {tail unit, same density as the preamp, 10 units in parallel (m=10)} 1760 45 0
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RK1 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l129 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l130 sig_type=std_logic lab=RK1}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} -40 645 0 0 0.2 0.2 {}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} -40 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=RK2 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l131 sig_type=std_logic lab=RK1}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l132 sig_type=std_logic lab=RK2}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 260 645 0 0 0.2 0.2 {}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} 260 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=RK3 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l133 sig_type=std_logic lab=RK2}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l134 sig_type=std_logic lab=RK3}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 560 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RK4 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 900 570 0 0 {name=l135 sig_type=std_logic lab=RK3}
-C {devices/lab_pin.sym} 900 630 0 0 {name=l136 sig_type=std_logic lab=RK4}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 860 645 0 0 0.2 0.2 {}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} 560 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RK5 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l137 sig_type=std_logic lab=RK4}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l137 sig_type=std_logic lab=RK3}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l138 sig_type=std_logic lab=M}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 1160 645 0 0 0.2 0.2 {}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} 1160 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RK6 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 570 0 0 {name=l139 sig_type=std_logic lab=RK4}
+C {devices/lab_pin.sym} 1500 570 0 0 {name=l139 sig_type=std_logic lab=RK3}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l140 sig_type=std_logic lab=RP1}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 1460 645 0 0 0.2 0.2 {}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} 1460 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RK7 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l141 sig_type=std_logic lab=RP1}
-C {devices/lab_pin.sym} 1800 630 0 0 {name=l142 sig_type=std_logic lab=RP2}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 1760 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=RK8 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2100 570 0 0 {name=l143 sig_type=std_logic lab=RP2}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l144 sig_type=std_logic lab=RP3}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 2060 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=RK9 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l145 sig_type=std_logic lab=RP3}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l146 sig_type=std_logic lab=RP4}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} -40 945 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 900 0 0 {name=RK10 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 870 0 0 {name=l147 sig_type=std_logic lab=RP4}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l148 sig_type=std_logic lab=M}
-T {Rk unit, Rc rppd, 4.83 units give gm x 2Rk near 3.5} 260 945 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 630 0 0 {name=l142 sig_type=std_logic lab=M}
+T {Rk unit, Rc rppd, 3.67 units give gm x 2Rk of 3.1 to 3.9 with the 4u pair} 1760 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MOT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l149 sig_type=std_logic lab=OTS}

@@ -29,9 +29,9 @@ T {VBN} -95 24 0 0 0.15 0.15 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=VBPA dir=in}
 L 4 -120 60 -100 60 {}
 T {VBPA} -95 54 0 0 0.15 0.15 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=RSTB dir=in}
+B 5 -122.5 87.5 -117.5 92.5 {name=EQB dir=in}
 L 4 -120 90 -100 90 {}
-T {RSTB} -95 84 0 0 0.15 0.15 {}
+T {EQB} -95 84 0 0 0.15 0.15 {}
 B 5 -2.5 -112.5 2.5 -107.5 {name=VDD dir=inout}
 L 4 0 -110 0 -90 {}
 T {VDD} 5 -81 0 0 0.15 0.15 {}

@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 520 -200 0 1 {name=l53 sig_type=std_logic lab=PP}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l54 sig_type=std_logic lab=PM}
 C {devices/lab_pin.sym} 280 -170 0 0 {name=l55 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l56 sig_type=std_logic lab=VBPA}
-C {devices/lab_pin.sym} 280 -110 0 0 {name=l56a sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 280 -110 0 0 {name=l56a sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 400 -310 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 400 -60 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {vq_trimdac.sym} 400 200 0 0 {name=XTRIM}
@@ -96,9 +96,7 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {vq_c2c.sym} 1200 -200 0 0 {name=XC2C}
 C {devices/lab_pin.sym} 1080 -290 0 0 {name=l78 sig_type=std_logic lab=LP}
 C {devices/lab_pin.sym} 1080 -260 0 0 {name=l79 sig_type=std_logic lab=LM}
-C {devices/lab_pin.sym} 1080 -230 0 0 {name=l80 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l81 sig_type=std_logic lab=CKDB}
-C {devices/lab_pin.sym} 1080 -170 0 0 {name=l82 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1080 -230 0 0 {name=l80 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 1320 -290 0 1 {name=l83 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 -340 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 -60 0 1 {name=l85 sig_type=std_logic lab=VSS}
@@ -106,7 +104,5 @@ C {vq_clklocal.sym} 1200 200 0 0 {name=XCLK}
 C {devices/lab_pin.sym} 1080 110 0 0 {name=l86 sig_type=std_logic lab=CLKT}
 C {devices/lab_pin.sym} 1320 110 0 1 {name=l89 sig_type=std_logic lab=LCKB}
 C {devices/lab_pin.sym} 1320 140 0 1 {name=l90 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l91 sig_type=std_logic lab=CKD}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l92 sig_type=std_logic lab=CKDB}
 C {devices/lab_pin.sym} 1200 60 0 1 {name=l93 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 340 0 1 {name=l94 sig_type=std_logic lab=VSS}

@@ -87,7 +87,7 @@ def light_slice():
         "XLD DPREV DTAP VSS vq_ladder",
         "XSP VINP UTAP VCMX XP PH1T PH1C PH2T PH2C VDD VSS vq_subtractor",
         "XSM VINM DTAP VCMX XM PH1T PH1C PH2T PH2C VDD VSS vq_subtractor",
-        "XCLK CLKT LCKB RSTB CKD CKDB VDD VSS vq_clklocal",
+        "XCLK CLKT LCKB RSTB VDD VSS vq_clklocal",
         "",
         "* preamplifier",
         *flattened("XPRE", "PRE_"),
@@ -117,8 +117,6 @@ def light_slice():
         "CWCLKT CLKT VSS 3f m=1",
         "CWLCKB LCKB VSS 3f m=1",
         "CWRSTB RSTB VSS 2f m=1",
-        "CWCKD CKD VSS 3f m=1",
-        "CWCKDB CKDB VSS 3f m=1",
         ".ends vq_slice_light",
         "",
     ]

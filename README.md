@@ -100,7 +100,7 @@ The slice is drawn in Magic by Tcl scripts in `layout/`, one a leaf cell and one
 
 The slice is 157 um by 50 um. VSS runs on Metal3 along both long edges and VDD along the middle, so that slices abut with no flip; the bottom row stands on one VSS edge and the top row is mirrored onto the other. From the left: the two ladder segments side by side (FAR on the top edge, TAP on the bottom, so one slice's TAP meets the next one's FAR), the column lines on Metal4 (from the left VINP, VINM, PH1T, VBN, PH1C, CLKC, PH2T, VBPA, PH2C, VCMX, VBL and VBT, so that a static line stands between each phase line and its complement, with CLKT further right beside the latch), the two subtractors (minus side below, plus side mirrored above), the preamplifier with the trim DAC above it, the latch, and the converter with the local clock block above it. Slice wires run on Metal3 across and Metal4 down. Matching inside the cells: the preamplifier's input pair is ABBA with a dummy at each end, the latch's tracking and cross pairs are each interdigitated with equal buses on both outputs, the trim DAC's 17 units are one common-centroid row with dummies, and both MIM capacitors of the subtractor carry X and B on their top plates.
 
-The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, in total capacitance per net: the preamplifier outputs 21.9 and 20.1 fF (2 fF estimated), LCKB 20.9 fF (3), RSTB 16.5 fF (2), CKD 13.0 fF (3), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output about 9 fF (2). The converter's CKDB and VBN pins drive no device and are left unwired.
+The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, in total capacitance per net: the preamplifier outputs 21.9 and 20.1 fF (2 fF estimated), LCKB 20.9 fF (3), RSTB 16.5 fF (2), CKD 13.0 fF (3), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output about 9 fF (2).
 
 ## Benches and their cost
 
@@ -118,7 +118,7 @@ The benches are plain ngspice decks, except trim, sqnr, swingloop, trimref, vcmx
 | trim_flow | the OpenROAD flow on vq_trim_search, on two cores | once | 2.0 | 3 |
 | noise, swingloop, trimref, vcmx, gainloop, startup, trim_logic | slice or vq_bias; Icarus | 3 corners (startup at 2 ramps) | under 0.3 | 3 |
 | layout | Magic scripts, EXTBlock, then DRC, LVS and extraction of vq_slice | once | under 0.5 | under 1 |
-| faults | trimref_half_width (trimrange at slow), gainloop_small_miller (gainloop, 3 corners), trim_search_any_read (trim_logic), slice_missing_via (LVS), each after its own build | once each | | about 8 |
+| faults | trimref_half_width (trimrange at slow), gainloop_small_miller (gainloop, 3 corners), trim_search_any_read (trim_logic), slice_open_output (LVS), each after its own build | once each | | about 8 |
 
 That run used 195.5 CPU minutes in 33.4 minutes on 8 cores. The extracted slice makes a trim run about 30 % slower than the schematic one, and the probes at the trim point that the model needs add a third to it; merging vq_bias's parallel unit devices into instances with m (design notes, Simulation time) won back about as much. Each trim run is transient-bound, and the presets of X and the bucket plates keep its search short.
 
