@@ -252,6 +252,9 @@ Staircase power regressed to 9.28 mW at tt
 
    The landed cut has 2.0u segments (16 of 16 in the bottom-wake staircase at slow, 8.98 mW at tt). With 2.4u segments a 14 um tap capacitor in place of the 10 um one also gave 16 of 16 at slow, but it does not fit the 14 um ladder cell, so it was left for a redraw. The row is met by 0.02 mW, and the plan's 8.70 mW is not: the rest sits in loads that the latch's regeneration and the converter's timing set (LCKB, CKD), in the gain loop's replicas and in the phase lines' column wire, none of which was changed here.
 
+Swing reference back to 0.70 V for the power row
+   With the redrawn slice the staircase gave 9.35 mW at tt, against 9.82 mW before the redesign. The converter fired from CLKT and the local clock block without its CKDB/CKD pair saved about 0.99 mW, and the new preamplifier cost 0.52 mW: a single-slice probe at tt with the input 300 mV past the threshold drew 15 uA more from VDD with the equalised preamplifier, whose outputs no longer clamp during an overload, so the latch's tail, which sits near triode, carries more current while tracking. The swing loop's reference had grown to 24 units (0.78 to 0.81 V below VDD) for the regeneration of an earlier cut, where the plan sets 0.70 V and 3.55 mW for the fifteen latches. With 21 units the staircase gives 8.94 mW at tt and the regen bench 40.3 / 49.0 ps at slow, 43.3 / 47.1 ps at tt and 52.1 / 50.9 ps at fast (-40 / 105 C), against 36.5 / 46.7, 42.9 / 45.8 and 48.5 / 46.6 ps with 24 units. The swing loop's phase margin stays 68 to 70 degrees and the start-up 404 ns at slow. The power row is met again by 0.06 mW, and the regeneration row, missed either way, loses up to 4 ps. The converter's energy with D toggling (0.94 mW at tt against 0.54 mW from its gate list) was probed first: the losing node sags to about 0.55 V before the PMOS restore pair takes over, so MPD or the clearing NMOS conducts against the other driver for about 40 ps an edge. A 2u restore pair or a 1u/0.5u inverter on Q moved the converter's power by under 3 %, so it was left.
+
 Layout
 ------
 

@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1520 -570 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l89 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1520 -600 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {latch tail unit, seven of 28, 7 units in parallel (m=7)} 1460 -555 0 0 0.2 0.2 {}
-T {swing reference VDD - 0.80 V: 16 uA of trim current into 24 units} -40 -480 0 0 0.3 0.3 {}
+T {swing reference VDD - 0.70 V: 16 uA of trim current into 21 units, the latch at its 3.55 mW} -40 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MW1A l=2u w=1u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l107 sig_type=std_logic lab=VDD}
@@ -176,20 +176,8 @@ C {devices/lab_pin.sym} 2100 30 0 0 {name=l192 sig_type=std_logic lab=SWR20}
 T {matches trim resistor unit} 2060 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RW21 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l193 sig_type=std_logic lab=SWR20}
-C {devices/lab_pin.sym} 2400 30 0 0 {name=l194 sig_type=std_logic lab=SWR21}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l194 sig_type=std_logic lab=SWREF}
 T {matches trim resistor unit} 2360 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=RW22 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2700 -30 0 0 {name=l225 sig_type=std_logic lab=SWR21}
-C {devices/lab_pin.sym} 2700 30 0 0 {name=l226 sig_type=std_logic lab=SWR22}
-T {matches trim resistor unit} 2660 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=RW23 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l227 sig_type=std_logic lab=SWR22}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l228 sig_type=std_logic lab=SWR23}
-T {matches trim resistor unit} 2960 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3300 0 0 0 {name=RW24 w=0.5u l=3.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 3300 -30 0 0 {name=l229 sig_type=std_logic lab=SWR23}
-C {devices/lab_pin.sym} 3300 30 0 0 {name=l230 sig_type=std_logic lab=SWREF}
-T {matches trim resistor unit} 3260 45 0 0 0.2 0.2 {}
 T {swing loop amplifier} -40 120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MO1 l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=4.08p ad=4.08p ps=24.68u pd=24.68u}
