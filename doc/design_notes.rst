@@ -134,7 +134,7 @@ Recovery after an opposite full scale on the drawn slice
    * A cascode with the trim currents injected at its sources took the trim DAC's capacitance off the output (272 ps against 301 ps), but its source nodes kept the overload and the recovery went negative.
    * The trim DAC's OUTP riser now comes down 4.3 um from OUTM's, which takes the wire between the outputs from 8.1 to 4.9 fF.
 
-   The landed cut has the equaliser on LCKB, the 4u pair and the loop at 3.67 units: recovery 0.52 / 0.59 at slow, 0.60 to 0.69 at tt and 0.63 to 0.72 at fast, gain 3.12 to 3.98, and the delay bench at slow switches D in every case (646 to 659 ps at -40 C, 590 to 603 ps at 105 C). The output time constant is 374 to 550 ps against 150 ps. At a gain of 3 to 4 it needs about 10 fF an output at the present tail current, and the preamplifier's devices and the latch input alone are about 8.5 fF, so the trim DAC (about 6.4 fF a side, most of it the return pair and the switch drains), its 29 um output buses and most of the slice wire would have to leave that node. The wider pair lowers alpha by 0.004 at slow and 0.011 at fast, 105 C, and raises gm, so the trim step falls (7.8 mV in the trimrange bench at slow, range 58.5 mV).
+   The landed cut has the equaliser on LCKB, the 4u pair and the loop at 3.67 units: recovery 0.52 / 0.59 at slow, 0.60 to 0.69 at tt and 0.63 to 0.72 at fast, gain 3.12 to 3.98, and the delay bench at slow switches D in every case (646 to 659 ps at -40 C, 590 to 603 ps at 105 C). The output time constant is 374 to 550 ps against 150 ps. At a gain of 3 to 4 it needs about 10 fF an output at the present tail current, and the preamplifier's devices and the latch input alone are about 8.5 fF, so the trim DAC (about 6.4 fF a side, most of it the return pair and the switch drains), its 29 um output buses and most of the slice wire would have to leave that node. The wider pair lowers alpha by 0.004 at slow and 0.011 at fast, 105 C, and raises gm, so the trim step falls (7.8 mV in the trimrange bench at slow, range 58.5 mV). With this preamplifier the staircase at slow reads 12 of 16 (slices 7 to 10 each fire at their own step, half an LSB early) against 15 of 16 before it, on the same slice otherwise and again after the latch and converter changes. The lower alpha alone would shrink the memory that the earlier analysis found, so it is not the cause, and the equaliser's kick through the pair's gate-drain capacitance onto X, which the refresh sees in one half of the clock and not the other, is the next suspect. It was not traced.
 
 Clocks and converter
 --------------------

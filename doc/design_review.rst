@@ -247,33 +247,33 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
    * - Q1
      - The power row, once met, regressed to 9.28 mW at tt
      - serious
-     - PMOS tap and input gates 8u/0.3u to 4u/0.2u, VCMX switch 4u/0.3u to 3u/0.13u, ladder segments 1.6u to 2.0u long (design notes, Power). The plan's 8.70 mW is not reached
-     - staircase bench at tt, schematic slice with wire estimates: 8.98 mW against the 9 mW row; ``make power`` splits it by block class (README). On the extracted slice the clean-clone CI run read 10.02 mW, and 9.82 mW once the column lines were reordered, so the row is open again with three recorded attempts (design notes, Extracted slice in the array benches)
+     - PMOS tap and input gates 8u/0.3u to 4u/0.2u, VCMX switch 4u/0.3u to 3u/0.13u, ladder segments 1.6u to 2.0u long (design notes, Power). On the extracted slice the converter fires from CLKT without the local CKDB/CKD pair, and the latch swing is back at the plan's 0.70 V (design notes, Swing reference back to 0.70 V). The plan's 8.70 mW is not reached
+     - staircase bench at tt on the extracted slice, clean-clone CI run: 8.94 mW against the 9 mW row (9.82 mW before the slice redesign); the split by block class was not rerun on the redesigned slice
    * - Q2
      - Latch misses 45 ps at 105 C (tail in triode at slow, converter kick at tt)
      - serious
-     - Open: the latch and converter redesign. On the drawn slice the row is missed at every corner
-     - regen bench on the extracted slice, in both configurations, clean-clone CI run: 47.5 / 54.7 ps at tt, 52.2 / 65.0 ps at slow, 48.5 / 48.1 ps at fast (-40 / 105 C)
+     - Open. The latch is redrawn for less output wire (6.4 / 6.8 fF against 9.4 / 9.0 fF, design notes, Latch outputs redrawn for less wire); the headroom sum and four attempts on the stack are in the design notes (Tail in triode at balance on the drawn slice)
+     - regen bench on the extracted slice, in both configurations, clean-clone CI run: 43.3 / 47.1 ps at tt, 40.3 / 49.0 ps at slow, 52.1 / 50.9 ps at fast (-40 / 105 C), against 47.5 / 54.7, 52.2 / 65.0 and 48.5 / 48.1 ps before the redesign
    * - Q3
      - Converter sets the delay at slow
      - serious
-     - Open
-     - delay bench (column deck): 439.8 ps at slow, -40 C, slice 14 rising, on the schematic slice (doc/delay_column.rst); on the extracted slice D never switches at any corner, so the preamplifier's recovery (Q4) now comes first
+     - The converter fires from the CLKT spine (22 ps after CLK at slow) with an NMOS input that only the winning side discharges and a PMOS restore pair; the local CKDB/CKD pair is gone (design notes, Converter fired from the regeneration spine)
+     - delay bench (column deck) on the extracted slice, clean-clone CI run: 360.5 / 351.3 ps at slow (-40 / 105 C), 235.8 / 236.2 ps at tt, 166.4 / 173.5 ps at fast; clock bench 326.9 / 334.7 ps CLK to D at slow; trim bench counts 21 reads in 5437 where D disagrees with a decided latch (signoff/pending, converter_decisions)
    * - Q4
      - The 0.5 LSB decision after an opposite full scale leans on the refresh memory
      - serious
-     - Open
-     - delay bench prints the X and latch-input overdrive of each case: on the extracted slice at tt, -40 C, slice 7 rising, X +63 mV and the latch input -257 mV at the sampling edge, with 20 to 22 fF of wire on each preamplifier output
+     - The preamplifier's outputs are equalised while the latch regenerates (gate on LCKB), with a 4u input pair and the gain loop's resistor at 3.67 units (design notes, Recovery after an opposite full scale on the drawn slice). The refresh memory itself is open: three of the four delay cases at slow still start with X at about twice its ideal value
+     - preamp bench prints the recovery: 0.52 / 0.59 of the settled output at slow, 0.60 to 0.69 at tt, 0.63 to 0.72 at fast; delay bench prints X and the latch input of each case (slow, -40 C: X +68.5 / -82.7 / +67.7 / -36.1 mV for slice 7 rising and falling and slice 14 rising and falling)
    * - Q5
      - Thresholds depend on the input's history at slow
      - serious
      - Open
-     - staircase_bottom bench at slow (see the design notes, Power, for the run with the landed sizes); on the extracted slice the staircase itself reads 15 of 16 at slow (slice 9 early). The trim bench shows it at the trim point too: slice 14, sample 5 at tt held code 6 after reading 1 at the 529 mV force, and the threshold probed right after was 534 +- 2 mV
+     - staircase_bottom bench at slow (see the design notes, Power, for the run with the landed sizes); on the extracted slice the staircase itself reads 12 of 16 at slow (slices 7 to 10 early) after the slice redesign, 15 of 16 (slice 9 early) before it. The trim bench shows it at the trim point too: slice 14, sample 5 at tt held code 6 after reading 1 at the 529 mV force, and the threshold probed right after was 534 +- 2 mV
    * - Q6
      - CI has no room for the drawn slice, the faults and the flow
      - serious
      - The delay row runs on a column deck within 2.7 ps of the whole macro in every case at 0.47 of its CPU time (doc/delay_column.rst; the macro's own run at slow, -40 C falls back to the transient operating point); the whole macro stays as ``make delay-macro``. vq_bias's parallel unit devices became instances with m, which cut a trim run by a third
-     - .ci/run prints its CPU minutes: 195.5 in the clean-clone CI run with the extracted slice in every bench, the trim-point probes, the sqnr, trim_logic and trim_flow benches and four planted faults; README cost table
+     - .ci/run prints its CPU minutes: 167.8 in the clean-clone CI run of the redesigned slice (195.5 before it), with the extracted slice in every bench, the trim-point probes, the sqnr, trim_logic and trim_flow benches and four planted faults; README cost table
    * - Q7
      - The pre-trim offset is twice what the devices explain
      - minor
@@ -292,18 +292,18 @@ The cut that closed most corners was reviewed again (Q1 to Q8), and the plan rev
    * - R2
      - The landed latch tail cannot saturate at balance at slow, 105 C
      - serious
-     - Open: latch redesign
-     - regen bench prints the tail's Vds at balance (not built yet)
+     - Open. The headroom sum is written in the design notes for three stacks; only a 10u pair meets it, and its capacitance costs more than the tail gains
+     - regen bench prints the tail's Vds where regeneration starts: 116 / 89 mV at slow (-40 / 105 C), 197 / 186 mV at tt, 323 / 302 mV at fast, clean-clone CI run
    * - R3
      - Firing the converter earlier moves its kick into the fit
      - serious
-     - Open: converter redesign
-     - regen bench, fits with the converter clocked and held (not built yet)
+     - Open. The converter now fires 22 ps after CLK, and its kick is not yet bounded
+     - regen bench fits with the converter clocked and held (held by its tail): 1.8 / 2.8 ps apart at slow, 3.6 / 3.4 ps at tt, 4.3 / 4.3 ps at fast (-40 / 105 C) against 1 ps, clean-clone CI run
    * - R4
      - A faster converter does not fit 0.60 mW
      - serious
-     - Budgets revised to converters 0.85 mW, phase lines 0.70 and bias 0.45. The split gives converters 0.80, phase drivers 1.01 and bias 0.55 mW, so the last two are over
-     - ``make power`` (README power table)
+     - Budgets revised to converters 0.85 mW, phase lines 0.70 and bias 0.45. The new converter draws 0.94 mW for fifteen at tt with D toggling every cycle, 0.4 mW of it drive contention, and the local clock blocks fall from 1.55 to 0.79 mW, so the two together drop by 0.62 mW
+     - clock bench at tt (converters and local clock blocks, run of this cut); staircase power at tt, clean-clone CI run
    * - R5
      - A fault aimed at the model's agreement reruns 180 trim runs
      - serious as reported

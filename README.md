@@ -6,11 +6,11 @@ visor-quant is a production-trimmed 4-bit flash quantizer hard macro for the loo
  VINP VINM ----> subtractor (Cc, Cb, PH1/PH2) -> preamp -> CML latch -> C2C -> D[i]
  VREFP/VREFN -> two interleaved rppd ladders       ^ trim DAC (TRIM[i])
  vq_bias: constant-gm reference, trim reference, replica swing loop, VCMX
- vq_clkgen: CLK -> spines; vq_clklocal in each slice: latch clocks, reset, C2C clock
+ vq_clkgen: CLK -> spines; vq_clklocal in each slice: tracking clock and reset; C2C fires from CLKT
  tester:  vq_trim_search (force_index, D[14:0] -> trim_code) ; model: visorq/model.py, visorq/loop.py
 ```
 
-Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines. The slice is drawn in Magic (`layout/`, one Tcl script a leaf cell and one that places and wires them, `make layout`), passes DRC, LVS and extraction in `signoff/vq_slice.toml`, and every bench of `signoff/visor_quant.toml` that holds a slice simulates its extracted netlist. On the extracted slice the flash resolves the staircase at tt and fast but not at slow, the power row is missed (9.82 mW), and the delay bench's D never switches, because the preamplifier outputs carry ten times their estimated wire and recover too slowly; the trim range, threshold after trim, noise, start-up and stability rows hold at every corner, and the model, the SQNR, the trim search and its flow meet their rows except the model's agreement. Every open item stands in `signoff/pending`.
+Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the bias block (`vq_bias`, built from five leaf cells: constant-gm core, trim reference, swing loop, preamplifier gain loop and VCMX buffer) are xschem schematics of those cells, and the macro (`spice/vq_flash.spice`) is SPICE written by `spice/gen_flash.py`, with estimated wire loads on the input, clock and bias lines. The slice is drawn in Magic (`layout/`, one Tcl script a leaf cell and one that places and wires them, `make layout`), passes DRC, LVS and extraction in `signoff/vq_slice.toml`, and every bench of `signoff/visor_quant.toml` that holds a slice simulates its extracted netlist. On the extracted slice the flash meets the power row (8.94 mW at tt), the delay row at every corner (360.5 ps at slow) and the trim range, threshold after trim, noise, start-up and stability rows, and resolves the staircase at tt and fast but not at slow (12 of 16). The latch misses its regeneration row at four of six points (up to 52.1 ps against 45 ps), and the model, the SQNR, the trim search and its flow meet their rows except the model's agreement. Every open item stands in `signoff/pending`.
 
 ## Ports
 
@@ -30,35 +30,37 @@ The rows come from the clean-clone CI run of this cut (`signoff run signoff/viso
 
 | Row | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Staircase, steps resolved with no bubble | 16 of 16 | 15 of 16 | 16 of 16 | 16 | staircase (missed at slow, pending) |
-| Macro power, input toggling between the extreme codes, with the CLK, PH1 and PH2 pins | 9.82 mW | | | 9 mW at tt | staircase (missed, pending) |
+| Staircase, steps resolved with no bubble | 16 of 16 | 12 of 16 | 16 of 16 | 16 | staircase (missed at slow, pending) |
+| Macro power, input toggling between the extreme codes, with the CLK, PH1 and PH2 pins | 8.94 mW | | | 9 mW at tt | staircase |
 | Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 9.0 mV | 9.0 mV | 9.0 mV | 15 mV | trim |
-| Model against transistors, post-trim threshold, largest gap | 16.0 mV | 16.0 mV | 8.1 mV | 3 mV | trim (missed, pending) |
-| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 13.6 / 11.0 / 13.4 mV | 16.3 / 12.7 / 14.1 mV | 12.0 / 12.4 / 11.6 mV | 8 mV, stretch | trim |
-| Trim range each way, slice 7 | | 77 mV | | 50 mV at slow | trimrange |
-| Delay, CLK to D at 0.5 LSB after an opposite full-scale hold | D never switches | D never switches | D never switches | 400 ps | delay, column deck (missed, pending) |
-| Latch regeneration time constant | 47.5 / 54.7 ps | 52.2 / 65.0 ps | 48.5 / 48.1 ps | 45 ps | regen (missed, pending) |
-| Input-referred noise of preamplifier and tracking latch, .noise estimate | | | 0.51 mV at worst | 1.5 mV | noise |
-| Swing loop phase margin | 70.6 deg and more | | | 50 deg | swingloop |
+| Model against transistors, post-trim threshold, largest gap | 10.5 mV | 10.5 mV | 8.1 mV | 3 mV | trim (missed, pending) |
+| Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 15.6 / 13.7 / 16.0 mV | 15.9 / 13.5 / 17.1 mV | 13.4 / 12.5 / 13.9 mV | 8 mV, stretch | trim |
+| Trim range each way, slice 7 | | 57.5 mV | | 50 mV at slow | trimrange |
+| Delay, CLK to D at 0.5 LSB after an opposite full-scale hold, -40 / 105 C | 235.8 / 236.2 ps | 360.5 / 351.3 ps | 166.4 / 173.5 ps | 400 ps | delay, column deck |
+| Latch regeneration time constant, -40 / 105 C | 43.3 / 47.1 ps | 40.3 / 49.0 ps | 52.1 / 50.9 ps | 45 ps | regen (missed, pending) |
+| Input-referred noise of preamplifier and tracking latch, .noise estimate | | | 0.50 mV at worst | 1.5 mV | noise |
+| Swing loop phase margin | | 68.2 deg and more | | 50 deg | swingloop |
 | Trim reference phase margin | | | 70.2 deg and more | 50 deg | trimref |
 | VCMX buffer phase margin with the thirty buckets on it | | 56.1 deg and more | | 50 deg | vcmx |
-| Preamplifier gain loop phase margin | | | 64.9 deg and more | 50 deg | gainloop |
-| Bias start-up from VDD at 98 %, worst of the 20 ns and 20 us ramps | | 317 ns | | 1000 ns | startup |
-| Model in-band SQNR, -3 dBFS tone, OSR 25, nominal | 80.0 dB | | 79.8 dB at worst | 78 dB, stretch | sqnr (model) |
+| Preamplifier gain loop phase margin | | 87.0 deg and more | | 50 deg | gainloop |
+| Bias start-up from VDD at 98 %, worst of the 20 ns and 20 us ramps | | 405 ns | | 1000 ns | startup |
+| Model in-band SQNR, -3 dBFS tone, OSR 25, nominal | 80.0 dB | | 79.96 dB at worst | 78 dB, stretch | sqnr (model) |
 | Trim search against the model, failures / checks / unknown bits after reset | 0 / 105 / 0 | | | 0 / 45 / 0 | trim_logic (Icarus) |
 | Trim search flow, setup / hold slack, routing violations | 0.397 / 0.057 ns, 0 | | | 0 ns, 0 | trim_flow (OpenROAD, its own slow and fast corners, 5 % derate) |
 
-Where a cell is empty the row's worst case is given in another column. The design figures below come from the block benches, which hold the leaf cells' schematics with their estimated wire loads, run as `signoff sim signoff/visor_quant.toml BENCH --corner CORNER` in earlier cuts:
+Where a cell is empty the row's worst case is given in another column. The design figures below come from the block benches, which hold the leaf cells' schematics with their estimated wire loads, run as `signoff sim signoff/visor_quant.toml BENCH --corner CORNER`. The switch rows are from earlier cuts, the preamplifier and clock rows from runs of this cut (the preamp bench carries the extracted output wire as estimates), and the hysteresis row from a run of this cut on the extracted slice:
 
 | Figure | tt | slow | fast | Plan | Bench |
 |---|---|---|---|---|---|
 | Subtractor alpha, and the refresh fixed point k at full scale / within 50 mV of the threshold | 0.981, 0.981 / 0.977 | 0.982, 0.960 / 0.947 | 0.980, 0.982 / 0.977 | | switch |
 | Share of an X error removed a refresh, and memory in steps ((alpha - k) near the threshold over that share) | 0.30, 0.014 | 0.23, 0.156 | 0.33, 0.009 | | switch |
-| Preamplifier gain, -40 / 105 C | 3.35 / 3.59 | 3.12 / 3.28 | 3.59 / 3.95 | 3 to 4 | preamp |
-| Preamplifier output time constant | 224 to 262 ps | 253 to 300 ps | 198 to 232 ps | 150 ps | preamp |
-| Converter, latch half swing to D into 20 fF, rise / fall | 69.7 / 63.6 ps | 186.2 / 184.6 ps | 17.1 / 4.6 ps | 180 ps at slow | clkgen |
-| CLK pin to LCK (regeneration switch) | 22.7 ps | 21.7 ps | 24.1 ps | 100 ps at slow | clkgen |
-| Comparator hysteresis, triangle at 0.25 mV/ns (schematic slice) | | 2.0 mV | | 1 mV | hysteresis |
+| Preamplifier gain | 3.35 to 3.62 | 3.12 to 3.30 | 3.59 to 3.98 | 3 to 4 | preamp |
+| Preamplifier output time constant, with the extracted output wire | 418 to 487 ps | 469 to 550 ps | 374 to 435 ps | 150 ps | preamp |
+| Preamplifier output at the sampling edge 750 ps after an opposite full-scale step, share of its settled value | 0.60 to 0.69 | 0.52 / 0.59 | 0.63 to 0.72 | 0.5 | preamp |
+| CLK pin to the converter's firing (CLKT at the far slice) | 22.3 ps | 21.5 ps | 23.4 ps | 110 ps at slow | clkgen |
+| CLK pin to D, latch driven from +-5 mV, rise / fall | 235.4 / 231.2 ps | 326.9 / 334.7 ps | 240.2 / 178.2 ps | | clkgen |
+| Fifteen converters with D toggling every cycle / fifteen local clock blocks | 0.94 / 0.79 mW | 0.63 / 0.60 mW | 1.98 / 1.04 mW | 0.85 mW converters at tt | clkgen |
+| Comparator hysteresis, triangle at 0.25 mV/ns | | 3.25 mV | | 1 mV | hysteresis |
 
 The power splits as follows at tt. The figures come from `benches/power_split.py` run on a staircase deck at tt (what `make power` does after its own staircase run): a copy of the deck in which every VDD terminal of a block class hangs on its own 0 V ammeter, averaged over the same 10 ns of full-scale toggling as the power row. The first column is from the schematic slice with its wire estimates, where the classes add up to 8.979 mW against 8.978 mW in that run; the second is from the staircase run on the extracted slice, in which the flat slice is one class. The plan's budgets are from its revision after the review's findings Q1 and R4.
 
@@ -76,7 +78,7 @@ The power splits as follows at tt. The figures come from `benches/power_split.py
 | CLK, PH1 and PH2 pins | 0.20 mW | 0.20 mW | |
 | Sum | 8.98 mW | 10.02 mW | 8.70 mW |
 
-The extracted column is from the layout before the column lines were reordered; with them reordered the staircase reads 9.82 mW, and the split has not been run again.
+The extracted column is from the layout before the column lines were reordered and before the slice redesign. The redesigned slice reads 8.94 mW in the staircase at tt, and its split has not been run (a split run did not finish in 70 minutes of one core). Its changes were measured in other ways: the converter fired from CLKT and the local clock block without its CKDB/CKD pair took 0.99 mW off the staircase figure, the equalised preamplifier put 0.52 mW on it, and the latch swing back at 0.70 V took 0.41 mW off (design notes, Swing reference back to 0.70 V).
 
 ## Using it
 
@@ -98,9 +100,9 @@ The slice is drawn in Magic by Tcl scripts in `layout/`, one a leaf cell and one
 
 ![vq_slice](doc/vq_slice.png)
 
-The slice is 157 um by 50 um. VSS runs on Metal3 along both long edges and VDD along the middle, so that slices abut with no flip; the bottom row stands on one VSS edge and the top row is mirrored onto the other. From the left: the two ladder segments side by side (FAR on the top edge, TAP on the bottom, so one slice's TAP meets the next one's FAR), the column lines on Metal4 (from the left VINP, VINM, PH1T, VBN, PH1C, CLKC, PH2T, VBPA, PH2C, VCMX, VBL and VBT, so that a static line stands between each phase line and its complement, with CLKT further right beside the latch), the two subtractors (minus side below, plus side mirrored above), the preamplifier with the trim DAC above it, the latch, and the converter with the local clock block above it. Slice wires run on Metal3 across and Metal4 down. Matching inside the cells: the preamplifier's input pair is ABBA with a dummy at each end, the latch's tracking and cross pairs are each interdigitated with equal buses on both outputs, the trim DAC's 17 units are one common-centroid row with dummies, and both MIM capacitors of the subtractor carry X and B on their top plates.
+The slice is 157 um by 50 um. VSS runs on Metal3 along both long edges and VDD along the middle, so that slices abut with no flip; the bottom row stands on one VSS edge and the top row is mirrored onto the other. From the left: the two ladder segments side by side (FAR on the top edge, TAP on the bottom, so one slice's TAP meets the next one's FAR), the column lines on Metal4 (from the left VINP, VINM, PH1T, VBN, PH1C, CLKC, PH2T, VBPA, PH2C, VCMX, VBL and VBT, so that a static line stands between each phase line and its complement, with CLKT further right beside the latch), the two subtractors (minus side below, plus side mirrored above), the preamplifier with the trim DAC above it, the latch, and the converter with the local clock block above it. Slice wires run on Metal3 across and Metal4 down. Matching inside the cells: the preamplifier's input pair is ABBA with a dummy at each end, the latch's tracking and cross pairs are each common-centroid (A B B A, mirrored) with the OUTP bus on Metal3 over OUTM on Metal1, the converter's inputs face the latch's output pads on short Metal2 runs, the trim DAC's 17 units are one common-centroid row with dummies, and both MIM capacitors of the subtractor carry X and B on their top plates.
 
-The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, in total capacitance per net: the preamplifier outputs 21.9 and 20.1 fF (2 fF estimated), LCKB 20.9 fF (3), RSTB 16.5 fF (2), CKD 13.0 fF (3), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output about 9 fF (2).
+The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, in total capacitance per net: the preamplifier outputs 20.5 and 17.6 fF (2 fF estimated), LCKB about 24 fF (3), RSTB about 10 fF (2), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output 6.4 to 6.8 fF of wire, 1.4 fF of it between the two (2).
 
 ## Benches and their cost
 
@@ -108,19 +110,19 @@ The benches are plain ngspice decks, except trim, sqnr, swingloop, trimref, vcmx
 
 | Bench | Circuit | Runs in CI | Minutes a run | Core-minutes |
 |---|---|---|---|---|
-| trim | extracted slice with vq_bias and vq_clkgen, ladder through 5 ohm; search, then the held code and its neighbour at the trim point and at the corner | 3 corners x 3 slices x 20 samples | 0.59 on average | 106 |
-| delay | column deck: extracted slices 7 and 14, thirteen light slices (no converter, lumped tails, the trim DAC's steady currents), vq_bias, vq_clkgen, the ladders and column wires | 3 corners x 2 temperatures | 6.5 | 39 |
-| staircase | whole macro with fifteen extracted slices, from a supply ramp | 3 corners | 10.5 | 31 |
-| regen | extracted slice with vq_bias and vq_clkgen | 3 corners x 2 temperatures | 1.8 | 11 |
-| regen in signoff/vq_slice.toml | the same | 3 corners x 2 temperatures | 1.5 | 9 |
-| trimrange | extracted slice with vq_bias and vq_clkgen | slow | 6.2 | 6 |
+| trim | extracted slice with vq_bias and vq_clkgen, ladder through 5 ohm; search, then the held code and its neighbour at the trim point and at the corner | 3 corners x 3 slices x 20 samples | 0.58 on average | 104 |
+| staircase | whole macro with fifteen extracted slices, from a supply ramp | 3 corners | 12.2 | 37 |
+| delay | column deck: extracted slices 7 and 14, thirteen light slices (no converter, lumped tails, the trim DAC's steady currents), vq_bias, vq_clkgen, the ladders and column wires | 3 corners x 2 temperatures | 3.9 | 23 |
+| regen | extracted slice with vq_bias and vq_clkgen from its operating point, converter clocked and held | 3 corners x 2 temperatures | 0.75 | 4.5 |
+| regen in signoff/vq_slice.toml | the same | 3 corners x 2 temperatures | 0.75 | 4.5 |
+| trimrange | extracted slice with vq_bias and vq_clkgen | slow | 3.9 | 4 |
 | sqnr | switch deck and one trim run of slice 7 at nominal, then the model's loop | 3 corners | 1.0 | 3 |
 | trim_flow | the OpenROAD flow on vq_trim_search, on two cores | once | 2.0 | 3 |
-| noise, swingloop, trimref, vcmx, gainloop, startup, trim_logic | slice or vq_bias; Icarus | 3 corners (startup at 2 ramps) | under 0.3 | 3 |
+| noise, swingloop, trimref, vcmx, gainloop, startup, trim_logic | slice or vq_bias; Icarus | 3 corners (startup at 2 ramps) | under 0.2 | 3 |
 | layout | Magic scripts, EXTBlock, then DRC, LVS and extraction of vq_slice | once | under 0.5 | under 1 |
-| faults | trimref_half_width (trimrange at slow), gainloop_small_miller (gainloop, 3 corners), trim_search_any_read (trim_logic), slice_open_output (LVS), each after its own build | once each | | about 8 |
+| faults | trimref_half_width (trimrange at slow), gainloop_small_miller (gainloop, 3 corners), trim_search_any_read (trim_logic), slice_open_output (LVS), each after its own build | once each | | about 5 wall |
 
-That run used 195.5 CPU minutes in 33.4 minutes on 8 cores. The extracted slice makes a trim run about 30 % slower than the schematic one, and the probes at the trim point that the model needs add a third to it; merging vq_bias's parallel unit devices into instances with m (design notes, Simulation time) won back about as much. Each trim run is transient-bound, and the presets of X and the bucket plates keep its search short.
+That run used 167.8 CPU minutes in 29.2 minutes on 8 cores. The extracted slice makes a trim run about 30 % slower than the schematic one, and the probes at the trim point that the model needs add a third to it; merging vq_bias's parallel unit devices into instances with m (design notes, Simulation time) won back about as much. Each trim run is transient-bound, and the presets of X and the bucket plates keep its search short. The regen bench now starts from the operating point with the same presets (design notes, Regeneration bench from the operating point), and the delay deck runs faster since D switches in every case.
 
 `make layout` builds the slice's GDS and its LVS netlist, as CI does. `make model` runs the model's unit tests and the sqnr bench at tt, and `make logic` runs the trim search's testbenches and its flow. Two more targets run outside CI: `make power` splits the staircase power at tt by block class (the power table above), and `make delay-macro` runs the whole-macro delay bench at every corner and both temperatures, against which the column deck was compared (doc/delay_column.rst).
 
