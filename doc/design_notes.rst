@@ -198,7 +198,7 @@ Converter fired from the regeneration spine
 
    The converter now fires from CLKT itself (22 ps after CLK at slow) and the local CKDB/CKD pair is gone. Its front end has no cross device in the discharge path: the input pair (1u/0.13u on the latch outputs, 1u tail switch on CLKT, 0.5u precharge) lets only the side with the higher latch output fall to VSS, a 1u PMOS cross pair restores the losing node once the winner is below VDD - |Vtp|, and the two nodes drive a 2.5u PMOS that sets D and, through a skewed inverter, a 3u NMOS that clears it. The keeper's pull-up and pull-down stacks are cut by the node that drives D the other way, so a 1u keeper never fights the drivers, and the overshoot of held D falls to about 20 mV. The clock bench gives 327 / 335 ps from CLK to D at slow (rise / fall) against 458 / 456 ps, 235 / 231 ps at tt, and no decision where D disagrees with the latch. The local clock block falls from 997 to 600 uW at slow and 790 uW at tt for fifteen slices. The converter draws 0.94 mW at tt for fifteen with D toggling every cycle, against 0.85 mW budgeted, and its gate list accounts for about 0.54 mW of that. The rest is not traced.
 
-   Drawn into the slice, the converter's inputs face the latch's output pads and run on Metal2 without vias (0.50 / 0.43 fF of wire, against 2.08 / 2.32 fF before). On the extracted slice the delay bench at slow gives 364 ps at -40 C and 353 ps at 105 C (row 400 ps). These stay open:
+   Drawn into the slice, the converter's inputs face the latch's output pads and run on Metal2 without vias (0.50 / 0.43 fF of wire, against 2.08 / 2.32 fF before). With the latch and the converter both redrawn, each latch output carries 4.9 fF in the slice netlist of the clean-clone CI run, 1.0 fF of it between the two. On the extracted slice the delay bench at slow gives 364 ps at -40 C and 353 ps at 105 C (row 400 ps). These stay open:
 
    * Its kick on the latch. The regen bench gives 1.2 / 2.0 ps more with the converter clocked than held at slow, 3.6 / 4.0 ps at tt and 5.1 / 3.3 ps at fast (-40 / 105 C), against 1 ps. A 0.5u tail switch moved the figures by under 0.7 ps, so the kick is not the tail's fall rate. The early fire puts the converter's channel charge and the winner's drain swing into the fit window, as the review's finding R3 expected.
    * The trim bench at slow, slice 14, 20 samples, before the latch was redrawn, counted 5 reads in 679 where D disagreed with a latch decided by 100 mV. In those the converter started on what the latch outputs still held from the previous cycle, the latch then decided late the other way, and D was left half swung when CLKT fell.

@@ -102,7 +102,7 @@ The slice is drawn in Magic by Tcl scripts in `layout/`, one a leaf cell and one
 
 The slice is 157 um by 50 um. VSS runs on Metal3 along both long edges and VDD along the middle, so that slices abut with no flip; the bottom row stands on one VSS edge and the top row is mirrored onto the other. From the left: the two ladder segments side by side (FAR on the top edge, TAP on the bottom, so one slice's TAP meets the next one's FAR), the column lines on Metal4 (from the left VINP, VINM, PH1T, VBN, PH1C, CLKC, PH2T, VBPA, PH2C, VCMX, VBL and VBT, so that a static line stands between each phase line and its complement, with CLKT further right beside the latch), the two subtractors (minus side below, plus side mirrored above), the preamplifier with the trim DAC above it, the latch, and the converter with the local clock block above it. Slice wires run on Metal3 across and Metal4 down. Matching inside the cells: the preamplifier's input pair is ABBA with a dummy at each end, the latch's tracking and cross pairs are each common-centroid (A B B A, mirrored) with the OUTP bus on Metal3 over OUTM on Metal1, the converter's inputs face the latch's output pads on short Metal2 runs, the trim DAC's 17 units are one common-centroid row with dummies, and both MIM capacitors of the subtractor carry X and B on their top plates.
 
-The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, in total capacitance per net: the preamplifier outputs 20.5 and 17.6 fF (2 fF estimated), LCKB about 24 fF (3), RSTB about 10 fF (2), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output 6.4 to 6.8 fF of wire, 1.4 fF of it between the two (2).
+The drawn slice passes DRC, LVS and extraction, and its extracted netlist (`signoff extract`, flat, with the schematic's slice-level net names) is what every bench simulates. The slice's schematic no longer carries wire estimates; the subtractor leaf keeps its plate estimates for its own block benches. The extraction's largest differences from the old estimates, as the sum of the extracted capacitors on each net in the CI run's slice netlist: the preamplifier outputs 20.7 and 17.3 fF (2 fF estimated), 4.9 fF of it between them, LCKB 21.6 fF (3), RSTB 10.5 fF (2), each refresh phase line about 17 fF a slice, the subtractor's plate A about 16 fF and B about 7.7 fF (4 and 0.5), and each latch output 4.9 fF, 1.0 fF of it between the two (2).
 
 ## Benches and their cost
 
