@@ -1,8 +1,8 @@
 vq_slice regeneration time constant, with vq_bias and vq_clkgen
 * Slice 7 (threshold 0) with its trim code at 8, which moves the threshold by
 * half a step (about +4 mV). The input sits 0.5 mV past that. The slice's own
-* offset still varies by corner, so the latch can start tens of mV apart (33 mV
-* at slow, -40 C), and the fit window then moves up with it.
+* offset still varies by corner, so the latch's starting difference does too,
+* and the fit window moves up with it.
 * 1 Tohm on every node, since X has no DC path
 .option rshunt=1e12
 * gmin stepping finds the operating point that Newton from zero can miss

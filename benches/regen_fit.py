@@ -17,7 +17,6 @@ def fit(path):
     low, high = fit_window(start)
     kept = [(t, v) for t, v in zip(times, values) if t >= when]
     tau = regeneration_tau([t for t, _ in kept], [v for _, v in kept], low, high)
-    # balance: the difference's smallest value, where regeneration starts
     return tau, low, start, when
 
 
@@ -44,6 +43,7 @@ def main():
     print(f"tau_ps = {tau * 1e12:.3f}")
     print(f"tau_held_ps = {held * 1e12:.3f}")
     print(f"tau_change_ps = {(tau - held) * 1e12:.3f}")
+    # tail at balance, where the difference is smallest and regeneration starts
     print(f"tail_vds_mv = {value_at(tail_times, tail_values, when) * 1e3:.1f}")
     print(f"fit_low_mv = {low * 1e3:.3f}")
     print(f"regeneration_start_mv = {start * 1e3:.3f}")

@@ -9,12 +9,12 @@ vq_slice trim range: threshold of slice 7 at trim codes 0, 7, 8 and 15
 * 1 Tohm on every node, since X has no DC path
 .option rshunt=1e12
 .param rate=1e6 tramp=20n tph=30n
-.param c0=-75m c8=2m c7=-7m c15=70m w=20m lead=3m
+.param c0=-75m c8=2m c7=-7m c15=70m w=20m overrun=3m
 .param ton0=260.75n
-.param toff0={ton0+(2*w+lead)/rate}
-.param ton8={ton0+(c8-c0)/rate} toff8={ton8+(2*w+lead)/rate}
-.param ton7={toff8+80n} toff7={ton7+(2*w+lead)/rate}
-.param ton15={ton7+(c15-c7)/rate} toff15={ton15+(2*w+lead)/rate}
+.param toff0={ton0+(2*w+overrun)/rate}
+.param ton8={ton0+(c8-c0)/rate} toff8={ton8+(2*w+overrun)/rate}
+.param ton7={toff8+80n} toff7={ton7+(2*w+overrun)/rate}
+.param ton15={ton7+(c15-c7)/rate} toff15={ton15+(2*w+overrun)/rate}
 
 * supply and references
 vvdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -54,8 +54,8 @@ rph2 ph2_src ph2 50
 * input ramps about the 0.6 V common mode, through 25 ohm
 * Each ramp starts 50 mV below its first window, so the refresh loop's lag
 * has settled, and the 80 ns between the ramps lets the step down decay.
-vid vid 0 pwl(0 {c0-w-lead-50m} {ton0-50n} {c0-w-lead-50m} {toff8} {c8+w}
-+ {toff8+30p} {c7-w-lead-50m} {ton7-50n} {c7-w-lead-50m} {toff15} {c15+w})
+vid vid 0 pwl(0 {c0-w-overrun-50m} {ton0-50n} {c0-w-overrun-50m} {toff8} {c8+w}
++ {toff8+30p} {c7-w-overrun-50m} {ton7-50n} {c7-w-overrun-50m} {toff15} {c15+w})
 vcm cm 0 pwl(0 0 {tramp} 0.6)
 einp inp_src cm vid 0 0.5
 einm inm_src cm vid 0 -0.5

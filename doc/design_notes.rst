@@ -301,7 +301,7 @@ Extracted slice in the array benches
    * The column lines reordered and respaced so that no refresh phase line runs beside its own complement, which swings the other way at the same edge: VBN between PH1T and PH1C, VBPA between PH2T and PH2C, CLKC (tied to VSS in the macro) between the two phases, about 1 um beside every phase line instead of 0.5 um, and the bias lines 0.3 um wide. True to complement fell from 5.05 to 0.10 fF on each phase, each phase line from about 17 fF to 11 to 12.7 fF a slice, and the switched capacitance of the four lines, counting the opposite pairs twice, from about 90 to 48 fF a slice. The bias lines' kicks from the two sides nearly cancel. The staircase at tt read 9.82 mW and 16 of 16 steps (a ``signoff sim`` run on that layout). Kept; the row is still missed by 0.82 mW.
    * The first attempt's cuts on the preamplifier outputs and clock nets on top of the reordered columns (each change kept its own figures in the extraction: PP 15.2, PM 14.7, LCKB 12.8, RSTB 12.4, CKD 11.1 fF, the phase lines 11 to 12.7 fF): the staircase read 9.87 mW and 16 of 16 at tt and 13 of 16 at slow, and the regeneration row 56.3 / 78.4 ps at tt. Not kept. Cutting 14 fF from the three clock nets, which switch every cycle, should have saved about 0.3 mW at 1.2 V and 1 GHz, and it saved nothing in either attempt, so the rest of the slice's extra 0.67 mW is not yet located; a split of the extracted slice by net (its flat netlist has no blocks to hang ammeters on) is the next step.
 
-   The staircase's miss at slow is the refresh memory. With the inner nets saved in a staircase run at slow on the extracted slice (before the column reorder), X on slices 8 to 10 leads the fixed point k (VIN - TAP) by a steady +52 to +54 mV from step 8 on, so at step 9 slice 9's X reads +13 to +14 mV where VIN - TAP is -27 to -36 mV. From that run, k is about 0.85 at slow (0.925 at tt, from X against VIN - TAP during the rest before the steps), alpha about 0.92 (X moves 68.7 mV for a 75 mV step), and a refresh removes only about 0.11 of the lead, so the memory is about 0.6 of a step (the schematic's switch bench gives 0.16). The preamplifier is still climbing out of the earlier steps (-34 mV at the edge before, -6.6 mV at the deciding one), and each rising CLK edge kicks PM down about 24 mV and PP about 5 mV (PM has 0.78 fF to LCKB and 0.31 fF to the latch's tracking node, PP neither), which tips slice 9 over. Slices 8 and 10 have the same wrong-signed X and read right only because their preamplifiers lag past the read. A static offset is ruled out (the fixed point's intercept is +2.2 mV). One more attempt on it:
+   The staircase's miss at slow is the refresh memory. With the inner nets saved in a staircase run at slow on the extracted slice (before the column reorder), X on slices 8 to 10 sits a steady +52 to +54 mV ahead of the fixed point k (VIN - TAP) from step 8 on, so at step 9 slice 9's X reads +13 to +14 mV where VIN - TAP is -27 to -36 mV. From that run, k is about 0.85 at slow (0.925 at tt, from X against VIN - TAP during the rest before the steps), alpha about 0.92 (X moves 68.7 mV for a 75 mV step), and a refresh removes only about 0.11 of that excess, so the memory is about 0.6 of a step (the schematic's switch bench gives 0.16). The preamplifier is still climbing out of the earlier steps (-34 mV at the edge before, -6.6 mV at the deciding one), and each rising CLK edge kicks PM down about 24 mV and PP about 5 mV (PM has 0.78 fF to LCKB and 0.31 fF to the latch's tracking node, PP neither), which tips slice 9 over. Slices 8 and 10 have the same wrong-signed X and read right only because their preamplifiers lag past the read. A static offset is ruled out (the fixed point's intercept is +2.2 mV). One more attempt on it:
 
    * Wider tap and input switches in the subtractor (NMOS 12u/0.3u as three fingers, PMOS 4.2u/0.2u), schematic and layout, DRC and LVS clean: k at rest stayed at about 0.82, the refresh's share rose only to 0.12, plate A grew from 16.3 to 18.7 fF, and the staircase read 13 of 16 at slow (steps 8 to 10 one high) and 16 of 16 at tt with 10.17 mW. Not kept. The next levers are plate B's drawn parasitic (about 7.5 fF: 2.3 to X, 2.3 to VSS, 1.4 to A, 0.7 to VCMX), the X and VCMX switches' speed at slow, and the kick's imbalance between PM and PP.
 

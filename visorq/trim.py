@@ -1,4 +1,4 @@
-"""Trim search and held-threshold run of one slice, in one ngspice session.
+"""Trim search and held-threshold run of one slice, in one ngspice run.
 
 The search follows the production procedure: the input is forced to the
 slice's ideal threshold plus half a nominal step, and the code is set from

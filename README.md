@@ -130,7 +130,7 @@ That run used 167.8 CPU minutes in 29.2 minutes on 8 cores. The extracted slice 
 
 ## Trim procedure as simulated
 
-The trim bench follows the production procedure at 27 C and 1.2 V: the input is forced to the slice's ideal threshold plus half a nominal step (4 mV), and the code is set from the MSB, keeping a bit when D reads 1 in two of three reads, 1 ns after each trial code is applied. Right after the search, still at the trim point, the threshold is found at the held code by probes that start at the ideal level, widen in doubling steps from 1 mV until D has read both values, and then halve the bracket (six probes), and again at the neighbouring code toward the ideal level (five probes, widening from 2 mV). The code is then held at the corner's supply and temperature in the same ngspice session, so that the mismatch sample is the same, and the two thresholds are found again. At tt the trim point is the corner, so its probes stand for both. The bench prints the error at the held code, the step, the pre-trim offset (the error less (code - 7.5) steps) and the gap to the best of the 16 codes, all in mV, and the model's code and gap: `visorq.model` searches its own code on the trim-point offset and step with the same search (`visorq/search.py`), applies it with the corner's offset and step, and the gap is the distance from that threshold to the transistors' at their held code.
+The trim bench follows the production procedure at 27 C and 1.2 V: the input is forced to the slice's ideal threshold plus half a nominal step (4 mV), and the code is set from the MSB, keeping a bit when D reads 1 in two of three reads, 1 ns after each trial code is applied. Right after the search, still at the trim point, the threshold is found at the held code by probes that start at the ideal level, widen in doubling steps from 1 mV until D has read both values, and then halve the bracket (six probes), and again at the neighbouring code toward the ideal level (five probes, widening from 2 mV). The code is then held at the corner's supply and temperature in the same ngspice run, so that the mismatch sample is the same, and the two thresholds are found again. At tt the trim point is the corner, so its probes stand for both. The bench prints the error at the held code, the step, the pre-trim offset (the error less (code - 7.5) steps) and the gap to the best of the 16 codes, all in mV, and the model's code and gap: `visorq.model` searches its own code on the trim-point offset and step with the same search (`visorq/search.py`), applies it with the corner's offset and step, and the gap is the distance from that threshold to the transistors' at their held code.
 
 ## Layout of the repository
 
