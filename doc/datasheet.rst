@@ -54,4 +54,4 @@ Both plots and the tables are written by ``doc/datasheet.py`` from the run's fol
 Model
 -----
 
-``visorq/model.py`` carries each comparator's offset and trim step at the trim point and at the corner, alpha, k and the memory (alpha - k) with the share of it that each refresh removes, and the switch residual. The trim bench measures the first four for every sample, and the sqnr bench takes alpha, k and the memory from the switch deck at its corner. ``visorq/loop.py`` places fifteen such comparators in an ideal second-order error-feedback loop (NTF (1 - z^-1)^2) at an oversampling ratio of 25 and returns the in-band SQNR of a -3 dBFS tone over 2^16 samples. The sqnr bench runs at nominal with no mismatch, so every comparator takes slice 7's figures. An ideal quantizer gives 80.1 dB against the textbook 79.8 dB.
+``visorq/model.py`` carries each comparator's offset and trim step at the trim point and at the corner, alpha, k and the memory (alpha - k) with the share of it that each refresh removes, and the switch residual. The trim bench measures the first four for every sample, and the sqnr bench takes alpha, k and the memory from the switch deck at its corner. ``visorq/loop.py`` places fifteen such comparators in an ideal second-order error-feedback loop (NTF (1 - z^-1)^2) at an oversampling ratio of 25 and returns the in-band SQNR of a -3 dBFS tone over 2^16 samples. The sqnr bench runs at nominal with no mismatch, so every comparator takes slice 7's figures. In the model's loop an ideal quantizer gives 80.1 dB against the textbook 79.8 dB (``loop_sqnr_db`` on ideal thresholds, as ``tests/test_loop.py`` runs it).
