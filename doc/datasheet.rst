@@ -9,11 +9,11 @@ Operating conditions
 =====================  ==================================================
 Supply VDD             1.08 to 1.32 V
 Temperature            -40 to 105 C
-Clock CLK              1 GHz, 50 % duty, the rising edge samples
+Clock CLK              1 GHz, 50 % duty, the rising edge samples; driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row
 Refresh PH1, PH2       250 MHz, non-overlapping, changing 200 to 400 ps after a rising CLK edge
-Input VINP, VINM       1.2 V peak-to-peak differential full scale, common mode 0.60 V
+Input VINP, VINM       1.2 V peak-to-peak differential full scale, common mode 0.60 V; driven from at most 15 ohm a side; through 50 ohm a side the staircase fails at tt
 References             VREFP 0.90 V and VREFN 0.30 V from at most 5 ohm
-Wake-up                280 ns from the start of the supply ramp, the last 100 ns with PH1 and PH2 running
+Wake-up                280 ns at tt and fast from the start of the supply ramp, the last 100 ns with PH1 and PH2 running; at slow the bias needs up to 405 ns from VDD at 98 % (start-up row)
 =====================  ==================================================
 
 Ports
@@ -25,7 +25,7 @@ Port           Direction  Description
 VDD, VSS       supply
 VINP, VINM     input      about 8 pF each, the fifteen subtractors' switches and plates
 VREFP, VREFN   input      ladder ends, about 0.31 mA a string
-CLK            input      CMOS, about 0.39 pF: the pin's wire is the regeneration spine of all fifteen slices
+CLK            input      CMOS, driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.39 pF, and the gates that it clocks add more
 PH1, PH2       input      CMOS refresh phases into vq_clkgen's line drivers
 TRIMi_0..3     input      static trim code of slice i, bit 0 first, offset binary; a higher code raises the threshold
 D0..D14        output     thermometer code, CMOS, each line loaded by 20 fF; Di is 1 above (i - 7) x 75 mV
@@ -34,7 +34,7 @@ D0..D14        output     thermometer code, CMOS, each line loaded by 20 fF; Di 
 Trim procedure
 --------------
 
-The tester trims each part once, at 27 C and 1.2 V, with ``vq_trim_search`` (``rtl/vq_trim_search.sv``) clocked at the 250 MHz refresh rate. For each slice in turn the search names the slice on ``force_index``, and the tester forces the input to that slice's ideal threshold plus half a nominal step (4 mV). After 16 refreshes the code is set from the MSB: each trial code is applied, and its bit is kept when D reads 1 in two of three reads. The fifteen codes are then held on ``trim_code`` and written to the TRIM pins. A slice that ends at code 0 or 15 is flagged on ``out_of_range``, since the search cannot end there without its last read asking to go further, and an unknown D flags the slice on ``unknown``. Because of the half-step force, the held code rounds the threshold to within half a step at the trim point.
+The tester trims each part once, at 27 C and 1.2 V, with ``vq_trim_search`` (``rtl/vq_trim_search.sv``) clocked at the 250 MHz refresh rate. For each slice in turn the search names the slice on ``force_index``, and the tester forces the input to that slice's ideal threshold plus half a nominal step (4 mV). After 16 refreshes the code is set from the MSB: each trial code is applied, and its bit is kept when D reads 1 in two of three reads. The fifteen codes are then held on ``trim_code`` and written to the TRIM pins. A slice that ends at code 0 or 15 is flagged on ``out_of_range``, since the search cannot end there without its last read asking to go further, and an unknown D flags the slice on ``unknown``. With the half-step force, the held code leaves the threshold at most 4 mV above its ideal level at the trim point, and less than one step less 4 mV below it.
 
 The same search runs in Python in ``visorq/search.py``, and the model uses it to predict each slice's code from its trim-point offset and step.
 

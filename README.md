@@ -17,9 +17,9 @@ Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| VINP, VINM | input | 1.2 V pk-pk differential full scale, common mode 0.60 V, about 8 pF each |
+| VINP, VINM | input | 1.2 V pk-pk differential full scale, common mode 0.60 V, about 8 pF each; driven from at most 15 ohm a side; through 50 ohm a side the staircase fails at tt |
 | VREFP, VREFN | input | ladder ends, 0.90 V and 0.30 V, from a source of at most 5 ohm |
-| CLK | input | 1 GHz CMOS clock, 50 % duty, the rising edge samples. The pin's wire is the regeneration spine of all fifteen slices, about 0.39 pF |
+| CLK | input | 1 GHz CMOS clock, 50 % duty, the rising edge samples; driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.39 pF, and the gates that it clocks add more |
 | PH1, PH2 | input | 250 MHz non-overlapping refresh phases, changing 200 to 400 ps after a rising CLK edge |
 | TRIMi_0..TRIMi_3 | input | static trim code of slice i (bit 0 first), offset binary, a higher code raises the threshold |
 | D0..D14 | output | thermometer code, CMOS, each line loaded by 20 fF; D*i* is 1 when the input is above (i - 7) x 75 mV |
@@ -31,7 +31,7 @@ The rows come from the clean-clone CI run of this cut (`signoff run signoff/viso
 | Row | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | Staircase, steps resolved with no bubble | 16 of 16 | 12 of 16 | 16 of 16 | 16 | staircase (missed at slow, pending) |
-| Macro power, input toggling between the extreme codes, with the CLK, PH1 and PH2 pins | 8.94 mW | | | 9 mW at tt | staircase |
+| Macro power, input toggling between the extreme codes; the CLK, PH1 and PH2 pins count as the net power delivered into them; what the clock drivers spend charging the pins is not included | 8.94 mW | | | 9 mW at tt | staircase |
 | Threshold error after trim, slices 0, 7 and 14, 20 mismatch samples each, largest | 9.0 mV | 9.0 mV | 9.0 mV | 15 mV | trim |
 | Model against transistors, post-trim threshold, largest gap | 10.5 mV | 10.5 mV | 8.1 mV | 3 mV | trim (missed, pending) |
 | Pre-trim offset, sigma over 20 samples, slices 0 / 7 / 14 | 15.6 / 13.7 / 16.0 mV | 15.9 / 13.5 / 17.1 mV | 13.4 / 12.5 / 13.9 mV | 8 mV, stretch | trim |
@@ -92,7 +92,7 @@ Tests (what CI runs: build from source, the unit tests of `visorq`, `signoff run
 
     bash .ci/run
 
-The staircase bench ramps VDD in 20 ns with no initial conditions and the input at mid-scale, holds CLK and the refresh phases low while the bias wakes, starts the refresh phases at 180 ns and CLK at 260 ns, and steps the input through the sixteen code centres from 280 ns, 4 ns each, after a 5 ns move to code 0. The wake-up time of the macro is therefore stated as 280 ns from the start of the supply ramp, of which the last 100 ns must carry the refresh phases so that every coupling capacitor converges (25 refreshes).
+The staircase bench ramps VDD in 20 ns with no initial conditions and the input at mid-scale, holds CLK and the refresh phases low while the bias wakes, starts the refresh phases at 180 ns and CLK at 260 ns, and steps the input through the sixteen code centres from 280 ns, 4 ns each, after a 5 ns move to code 0. The wake-up time of the macro is therefore stated as 280 ns from the start of the supply ramp at tt and fast, of which the last 100 ns must carry the refresh phases so that every coupling capacitor converges (25 refreshes); at slow the bias needs up to 405 ns from VDD at 98 % (start-up row).
 
 ## Layout
 
