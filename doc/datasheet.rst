@@ -16,6 +16,8 @@ References             VREFP 0.90 V and VREFN 0.30 V from at most 5 ohm
 Wake-up                280 ns at tt and fast from the start of the supply ramp, the last 100 ns with PH1 and PH2 running; at slow the bias needs up to 405 ns from VDD at 98 % (start-up row)
 =====================  ==================================================
 
+The CLK and input sources are those of the benches behind the figures below: CLK through 50 ohm with 30 ps edges in every bench, the input through 15 ohm a side in the delay bench. The failures through 50 ohm a side and from one sg13g2_buf_16 come from runs outside CI that the project does not carry. The wake-up at tt and fast is the staircase bench's schedule, and the 405 ns is the start-up row, both from the CI run named in the generated tables.
+
 Ports
 -----
 

@@ -94,6 +94,8 @@ Tests (what CI runs: build from source, the unit tests of `visorq`, `signoff run
 
 The staircase bench ramps VDD in 20 ns with no initial conditions and the input at mid-scale, holds CLK and the refresh phases low while the bias wakes, starts the refresh phases at 180 ns and CLK at 260 ns, and steps the input through the sixteen code centres from 280 ns, 4 ns each, after a 5 ns move to code 0. The wake-up time of the macro is therefore stated as 280 ns from the start of the supply ramp at tt and fast, of which the last 100 ns must carry the refresh phases so that every coupling capacitor converges (25 refreshes); at slow the bias needs up to 405 ns from VDD at 98 % (start-up row).
 
+The sources in the port table are those of the benches and of two runs outside CI. Every bench drives CLK through 50 ohm with 30 ps edges; the delay bench drives the input through 15 ohm a side, and the staircase bench through 25 ohm a side, walking up only and reading the third decision of each step. The failures named there come from runs that the project does not carry and CI does not repeat: a staircase walked up and back down through 50 ohm a side at tt, reading the first decision after each refresh, and the delay case at slow with CLK from one sg13g2_buf_16.
+
 ## Layout
 
 The slice is drawn in Magic by Tcl scripts in `layout/`, one a leaf cell and one (`vq_slice.tcl`) that places the leaf cells' GDS and draws every wire between them by coordinates. Devices come from the kit's generators, and `layout/extblock.py` adds the EXTBlock layer that Magic leaves off the rppd resistors. `make layout` writes `build/layout/vq_slice.gds` and the slice's schematic netlist without its wire estimates (`build/lvs/vq_slice.spice`), which LVS compares against. `signoff/vq_slice.toml` runs DRC, LVS and extraction of the slice and its regeneration row on the extracted slice.
