@@ -55,9 +55,9 @@ xdut vinp vinm uprev utap dprev dtap 0 0 0 thi clk clkc ph1t ph1c ph2t ph2c
 + vbn vbpa vbl vbt vcmx d vdd vss vq_slice
 cd d 0 20f
 
-* The CLK pin is the regeneration spine, as in the macro. 360 fF stands for
-* the spine's wire, about 0.39 pF in the macro; the clocked gates of the other
-* fourteen slices, which add more there, are not in this bench.
+* The CLK pin is the regeneration spine, as in the macro. 360 fF stands in for
+* the rest of the spine: in the macro netlist its wire is about 0.32 pF, and the
+* clocked gates of the other fourteen slices, not in this bench, add more.
 cclk clk 0 360f
 cclkc clkc 0 200f
 

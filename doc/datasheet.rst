@@ -16,7 +16,7 @@ References             VREFP 0.90 V and VREFN 0.30 V from at most 5 ohm
 Wake-up                280 ns at tt and fast from the start of the supply ramp, the last 100 ns with PH1 and PH2 running; at slow the bias needs up to 405 ns from VDD at 98 % (start-up row)
 =====================  ==================================================
 
-The CLK and input sources are those of the benches behind the figures below: CLK through 50 ohm with 30 ps edges in every bench, the input through 15 ohm a side in the delay bench. The failures through 50 ohm a side and from one sg13g2_buf_16 come from runs outside CI that the project does not carry. The wake-up at tt and fast is the staircase bench's schedule, and the 405 ns is the start-up row, both from the CI run named in the generated tables.
+The CLK and input sources are those of the benches behind the figures below: CLK through 50 ohm with 30 ps edges in every bench, the input through 15 ohm a side in the delay bench. The failures through 50 ohm a side and from one sg13g2_buf_16 come from runs outside CI that the project does not carry, and which netlist they used, schematic or extracted slice, is not recorded. The wake-up at tt and fast is the staircase bench's schedule, and the 405 ns is the start-up row, both from the CI run named in the generated tables.
 
 Ports
 -----
@@ -27,7 +27,7 @@ Port           Direction  Description
 VDD, VSS       supply
 VINP, VINM     input      about 8 pF each, the fifteen subtractors' switches and plates
 VREFP, VREFN   input      ladder ends, about 0.31 mA a string
-CLK            input      CMOS, driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.39 pF, and the gates that it clocks add more
+CLK            input      CMOS, source as in the operating conditions. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.32 pF (fifteen 10 fF column segments estimated in vq_flash and 11.2 fF extracted inside each slice, summed from the CI run's netlists), and the gates that it clocks add more
 PH1, PH2       input      CMOS refresh phases into vq_clkgen's line drivers
 TRIMi_0..3     input      static trim code of slice i, bit 0 first, offset binary; a higher code raises the threshold
 D0..D14        output     thermometer code, CMOS, each line loaded by 20 fF; Di is 1 above (i - 7) x 75 mV

@@ -158,7 +158,7 @@ Converter output could not go low
    A pair with a PMOS mirror load cannot pull its output below about VDD - VGS, which is above the next inverter's threshold (reasoned, not simulated). The converter is a folded amplifier with 2x mirrors into a 40 uA node that swings rail to rail, followed by a clocked keeper and the output inverter. Its delay is 207 ps at tt and 333 ps at slow (clock bench), against 120 ps budgeted, and CLK to D is 575 ps at tt. This is open.
 
 Passgate splitter has no drive at slow
-   At ss, 1.08 V the CLK splitter's passgate sees about 0.54 V of gate drive on each device against thresholds near 0.5 V, and even a 24u/48u passgate measured about 750 ohm and 112 to 131 ps to the spine. The CLK pin's own wire is now the regeneration spine: 26 ps from CLK to LCK at slow (clock bench), with about 0.39 pF of spine wire on the pin, and the gates that it clocks add more. vq_clkgen keeps a small passgate output for the benches that hold one slice, and vq_clklocal makes the converter clock, tracking and reset from that spine.
+   At ss, 1.08 V the CLK splitter's passgate sees about 0.54 V of gate drive on each device against thresholds near 0.5 V, and even a 24u/48u passgate measured about 750 ohm and 112 to 131 ps to the spine. The CLK pin's own wire is now the regeneration spine: 26 ps from CLK to LCK at slow (clock bench, with its estimated column wire and clock gates on the pin). vq_clkgen keeps a small passgate output for the benches that hold one slice, and vq_clklocal makes the converter clock, tracking and reset from that spine.
 
 Converter restorer without a clear
    A PMOS-input restorer against an NMOS cross pair, unclocked, flipped only at 0.35 to 0.6 V of latch difference and took 300 to 550 ps at slow. Gating its pull-downs with the latch outputs did not help, because an NMOS with its gate at VDD - 0.7 V is still on at tt and fast. Its nodes are now cleared while the latch tracks, so the inputs never fight a held state, and D agrees with the latch in every counted cycle at every corner. The converter still fires only near full latch swing, 332 ps after the latch's half swing at slow against 180 ps.

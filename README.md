@@ -19,7 +19,7 @@ Every leaf cell is an xschem schematic in `sch/`, the slice (`vq_slice`) and the
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VINP, VINM | input | 1.2 V pk-pk differential full scale, common mode 0.60 V, about 8 pF each; driven from at most 15 ohm a side; through 50 ohm a side the staircase fails at tt |
 | VREFP, VREFN | input | ladder ends, 0.90 V and 0.30 V, from a source of at most 5 ohm |
-| CLK | input | 1 GHz CMOS clock, 50 % duty, the rising edge samples; driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.39 pF, and the gates that it clocks add more |
+| CLK | input | 1 GHz CMOS clock, 50 % duty, the rising edge samples; driven from at most 50 ohm with 30 ps edges; from one sg13g2_buf_16 the delay at slow fails the 400 ps row. The pin's wire is the regeneration spine of all fifteen slices: the spine's wire is about 0.32 pF (fifteen 10 fF column segments estimated in vq_flash and 11.2 fF extracted inside each slice, summed from the CI run's netlists), and the gates that it clocks add more |
 | PH1, PH2 | input | 250 MHz non-overlapping refresh phases, changing 200 to 400 ps after a rising CLK edge |
 | TRIMi_0..TRIMi_3 | input | static trim code of slice i (bit 0 first), offset binary, a higher code raises the threshold |
 | D0..D14 | output | thermometer code, CMOS, each line loaded by 20 fF; D*i* is 1 when the input is above (i - 7) x 75 mV |
@@ -94,7 +94,7 @@ Tests (what CI runs: build from source, the unit tests of `visorq`, `signoff run
 
 The staircase bench ramps VDD in 20 ns with no initial conditions and the input at mid-scale, holds CLK and the refresh phases low while the bias wakes, starts the refresh phases at 180 ns and CLK at 260 ns, and steps the input through the sixteen code centres from 280 ns, 4 ns each, after a 5 ns move to code 0. The wake-up time of the macro is therefore stated as 280 ns from the start of the supply ramp at tt and fast, of which the last 100 ns must carry the refresh phases so that every coupling capacitor converges (25 refreshes); at slow the bias needs up to 405 ns from VDD at 98 % (start-up row).
 
-The sources in the port table are those of the benches and of two runs outside CI. Every bench drives CLK through 50 ohm with 30 ps edges; the delay bench drives the input through 15 ohm a side, and the staircase bench through 25 ohm a side, walking up only and reading the third decision of each step. The failures named there come from runs that the project does not carry and CI does not repeat: a staircase walked up and back down through 50 ohm a side at tt, reading the first decision after each refresh, and the delay case at slow with CLK from one sg13g2_buf_16.
+The sources in the port table are those of the benches and of two runs outside CI. Every bench drives CLK through 50 ohm with 30 ps edges; the delay bench drives the input through 15 ohm a side, and the staircase bench through 25 ohm a side, walking up only and reading the third decision of each step. The failures named there come from runs that the project does not carry and CI does not repeat: a staircase walked up and back down through 50 ohm a side at tt, reading the first decision after each refresh, and the delay case at slow with CLK from one sg13g2_buf_16. Which netlist those runs used, schematic or extracted slice, is not recorded here.
 
 ## Layout
 
