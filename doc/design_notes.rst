@@ -194,9 +194,9 @@ PMOS-input restorer cannot see the latch swing at slow
    A converter of a PMOS-input cross-coupled restorer driven by the latch outputs, into a latch transparent while CLK is high, was built in a one-slice scratch deck to remove the local CKDB/CKD pair and the clocked stage's energy. At ss, -40 C a 1u/0.13u PMOS carries 19.8 uA at 0.75 V of gate drive and 1.2 uA at 0.55 V, so its threshold is about 0.6 V against the latch's 0.70 to 0.75 V swing. With plain NMOS cross pull-downs the restorer never flipped on a slow ramp at slow. With NMOS pull-downs in series, gated by the same latch outputs, it flipped at about 0.5 V of latch difference and reached mid-rail 370 to 380 ps after CLK, so D fell 570 to 616 ps after CLK and two of five decisions were missed. Not kept. A converter at slow needs more than the swing as gate drive, or an NMOS differential input.
 
 Converter fired from the regeneration spine
-   The review found that the converter set the delay at slow: 183 ps from CLK to its clock through the local CKDB/CKD pair and 275 ps in the converter (clock bench, 458 ps from CLK to D). Clocking the landed sense amplifier straight from CLKT left D at 0.45 and 0.57 V at slow, -40 C. It fired on about 7 mV of latch difference, its input pair went into triode at once, and its two internal nodes fell together into the band where neither device of its NMOS and PMOS cross pairs conducts, because Vtn + |Vtp| is 1.10 to 1.15 V there against a 1.08 V supply. The same run explained the held D at 1.122 V: the precharge of the node on MPD's gate coupled about 42 mV onto D through its overlap, and the 0.15u/0.5u keeper took about 1 ns to bring it back.
+   The review found that the converter set the delay at slow: 183 ps from CLK to its clock through the local CKDB/CKD pair and 275 ps in the converter (clock bench, 458 ps from CLK to D). Clocking the landed sense amplifier straight from CLKT left D at 0.45 and 0.57 V at slow, -40 C. It fired on about 7 mV of latch difference, its input pair went into triode at once, and its two internal nodes fell together into the band where neither device of its NMOS and PMOS cross pairs conducts, because Vtn + \|Vtp\| is 1.10 to 1.15 V there against a 1.08 V supply. The same run explained the held D at 1.122 V: the precharge of the node on MPD's gate coupled about 42 mV onto D through its overlap, and the 0.15u/0.5u keeper took about 1 ns to bring it back.
 
-   The converter now fires from CLKT itself (22 ps after CLK at slow) and the local CKDB/CKD pair is gone. Its front end has no cross device in the discharge path: the input pair (1u/0.13u on the latch outputs, 1u tail switch on CLKT, 0.5u precharge) lets only the side with the higher latch output fall to VSS, a 1u PMOS cross pair restores the losing node once the winner is below VDD - |Vtp|, and the two nodes drive a 2.5u PMOS that sets D and, through a skewed inverter, a 3u NMOS that clears it. The keeper's pull-up and pull-down stacks are cut by the node that drives D the other way, so a 1u keeper never fights the drivers, and the overshoot of held D falls to about 20 mV. The clock bench gives 327 / 335 ps from CLK to D at slow (rise / fall) against 458 / 456 ps, 235 / 231 ps at tt, and no decision where D disagrees with the latch. The local clock block falls from 997 to 600 uW at slow and 790 uW at tt for fifteen slices. The converter draws 0.94 mW at tt for fifteen with D toggling every cycle, against 0.85 mW budgeted, and its gate list accounts for about 0.54 mW of that. The rest is not traced.
+   The converter now fires from CLKT itself (22 ps after CLK at slow) and the local CKDB/CKD pair is gone. Its front end has no cross device in the discharge path: the input pair (1u/0.13u on the latch outputs, 1u tail switch on CLKT, 0.5u precharge) lets only the side with the higher latch output fall to VSS, a 1u PMOS cross pair restores the losing node once the winner is below VDD - \|Vtp\|, and the two nodes drive a 2.5u PMOS that sets D and, through a skewed inverter, a 3u NMOS that clears it. The keeper's pull-up and pull-down stacks are cut by the node that drives D the other way, so a 1u keeper never fights the drivers, and the overshoot of held D falls to about 20 mV. The clock bench gives 327 / 335 ps from CLK to D at slow (rise / fall) against 458 / 456 ps, 235 / 231 ps at tt, and no decision where D disagrees with the latch. The local clock block falls from 997 to 600 uW at slow and 790 uW at tt for fifteen slices. The converter draws 0.94 mW at tt for fifteen with D toggling every cycle, against 0.85 mW budgeted, and its gate list accounts for about 0.54 mW of that. The rest is not traced.
 
    Drawn into the slice, the converter's inputs face the latch's output pads and run on Metal2 without vias (0.50 / 0.43 fF of wire, against 2.08 / 2.32 fF before). With the latch and the converter both redrawn, each latch output carries 4.9 fF in the slice netlist of the clean-clone CI run, 1.0 fF of it between the two. On the extracted slice the delay bench at slow gives 364 ps at -40 C and 353 ps at 105 C (row 400 ps). These stay open:
 
